@@ -1,0 +1,60 @@
+# Level-shifter bank: netlists, logic, benches and sign-off
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+CONFIG := signoff/levelshift.toml
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := ls_in ls_core ls_drv ls_det
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+CORNER ?= tt
+VDDL ?= 1.8
+VDDH ?= 5.0
+TEMP ?= 27
+
+# Locked corner of each model set
+corner_tt := tt
+corner_ss := ss_hot
+corner_ff := ff_hot
+corner_fs := snfp_cold
+corner_sf := fnsp_hot
+
+.PHONY: all netlist rtl sim test unit layout lvs pex model logic datasheet clean
+
+all: netlist rtl
+
+# XSCHEM NETLISTS
+netlist: $(NETLISTS)
+
+# xschem can exit without a netlist when HOME has no .xschem, so one is made first.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# SEQUENCER
+rtl: build/ls_seq/ls_seq.spice
+
+build/ls_seq/ls_seq.spice: rtl/ls_seq.sv flow/synth.tcl flow/verilog_to_spice.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -c flow/synth.tcl -l build/ls_seq/yosys.log
+	tclsh flow/verilog_to_spice.tcl build/ls_seq/ls_seq.v $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+
+# SIMULATION
+sim: netlist rtl
+	@test -n "$(corner_$(CORNER))" || { echo "CORNER is one of tt ss ff fs sf"; exit 1; }
+	signoff sim $(CONFIG) bank --corner $(corner_$(CORNER)) --at vdd=$(VDDL) --at vddh=$(VDDH) --at temp=$(TEMP)
+
+# TESTS AND SIGN-OFF
+unit:
+	tclsh tests/all.tcl
+
+test: netlist rtl unit
+	signoff run $(CONFIG)
+
+# NOT BUILT YET
+layout lvs pex model logic datasheet:
+	@echo "make $@: not built yet; see signoff/pending"; exit 1
+
+clean:
+	rm -rf build

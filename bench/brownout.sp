@@ -1,0 +1,49 @@
+Level-shifter bank: VDDL brown-out with PD low, then the ramp back and the wake
+
+.include ../spice/ls_bank.spice
+
+* SUPPLIES
+* VDDL falls to 0 V over 0.5 us from 1.5 us, rests there 0.5 us, and ramps back in 10 us.
+vvddl vddl 0 pwl(0 {vdd} 1.5u {vdd} 2u 0 2.5u 0 12.5u {vdd})
+vvddh vddh 0 {vddh}
+vvssl vssl 0 0
+vvssh vssh 0 0
+
+* CONTROL
+* A first wake from PD at 100 ns. PD then stays low and the 20 MHz clock runs on.
+vpd source_pd 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
+rpd source_pd pd 1k
+vclk source_clk 0 pulse(0 {vdd} 25n 200p 200p 24.8n 50n)
+rclk source_clk clk 1k
+
+* ADDRESS INPUTS
+rin0 vddl in0 1k
+rin1 vddl in1 1k
+rin2 vddl in2 1k
+rin3 vddl in3 1k
+rin4 vddl in4 1k
+rin5 vddl in5 1k
+rin6 vddl in6 1k
+rin7 vddl in7 1k
+
+xbank in0 in1 in2 in3 in4 in5 in6 in7 pd clk
++ out0 out1 out2 out3 out4 out5 out6 out7 vddl vssl vddh vssh ls_bank
+
+* LOADS
+cout0 out0 vssh 100f
+cout1 out1 vssh 100f
+cout2 out2 vssh 100f
+cout3 out3 vssh 100f
+cout4 out4 vssh 100f
+cout5 out5 vssh 100f
+cout6 out6 vssh 100f
+cout7 out7 vssh 100f
+
+.control
+save v(xbank.valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+tran 1n 13.5u
+set wr_singlescale
+set wr_vecnames
+wrdata brownout.txt v(xbank.valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+.endc
+.end

@@ -1,0 +1,379 @@
+namespace eval measure {}
+
+# WAVEFORM FILES
+
+# A file written by wrdata with wr_singlescale and wr_vecnames: a header "time v(a) v(b) ..." and
+# one row of numbers a time point. Returns a dict: names, and a list of values for each name.
+proc measure::read_waves {path} {
+    if {![file readable $path]} {
+        error "no waveform file $path"
+    }
+    set stream [open $path]
+    set lines [split [string trim [read $stream]] \n]
+    close $stream
+    set names [string tolower [lindex $lines 0]]
+    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
+        error "$path: the first line must name time and the vectors, not '[string range [lindex $lines 0] 0 60]'"
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set count 0
+    set last -Inf
+    foreach line [lrange $lines 1 end] {
+        incr count
+        if {[llength $line] != [llength $names]} {
+            error "$path: row $count has [llength $line] values, not [llength $names]"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+                error "$path: row $count holds '$value', which is no number"
+            }
+            dict lappend columns $name $value
+        }
+        set time [lindex $line 0]
+        if {$time < $last} {
+            error "$path: time runs backwards at row $count"
+        }
+        set last $time
+    }
+    if {$count < 2} {
+        error "$path holds fewer than two time points"
+    }
+    return [dict create names $names columns $columns]
+}
+
+# A vector by its name, or a node inside an instance by its last part (v(valid) for v(xbank.valid)).
+proc measure::column {waves name} {
+    set name [string tolower $name]
+    if {[dict exists $waves columns $name]} {
+        return [dict get $waves columns $name]
+    }
+    if {[regexp {^v\((\w+)\)$} $name -> node]} {
+        set inner [lsearch -all -inline -glob [dict get $waves names] "v(*.$node)"]
+        if {[llength $inner] == 1} {
+            return [dict get $waves columns [lindex $inner 0]]
+        }
+    }
+    error "the waveform has no vector $name (it has [lrange [dict get $waves names] 1 end])"
+}
+
+# Each v(inX) with its v(outX), for the same suffix X.
+proc measure::pairs {waves} {
+    set found {}
+    foreach name [dict get $waves names] {
+        if {[regexp {^v\(in(\w*)\)$} $name -> suffix]} {
+            if {![dict exists $waves columns "v(out$suffix)"]} {
+                error "the waveform has $name but no v(out$suffix)"
+            }
+            lappend found $name "v(out$suffix)"
+        }
+    }
+    if {$found eq {}} {
+        error "the waveform has no v(in...) and v(out...) vectors"
+    }
+    return $found
+}
+
+proc measure::outputs {waves} {
+    set found [lsearch -all -inline -regexp [dict get $waves names] {^v\(out\w*\)$}]
+    if {$found eq {}} {
+        error "the waveform has no v(out...) vectors"
+    }
+    return $found
+}
+
+# SAMPLING
+
+proc measure::value_at {times values time} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time lies outside the waveform ([lindex $times 0] to [lindex $times end])"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Times at which values cross level, going up (rise), down (fall) or either way (both).
+proc measure::crossings {times values level direction {from -Inf} {to Inf}} {
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set up [expr {$previous < $level && $value >= $level}]
+        set down [expr {$previous > $level && $value <= $level}]
+        if {($up && $direction ne "fall") || ($down && $direction ne "rise")} {
+            set at [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+            if {$at >= $from && $at <= $to} {
+                lappend found $at
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $found
+}
+
+# Logic level of an output: 1 above 90 % of the swing, 0 below 10 %, else X.
+proc measure::level {volts swing} {
+    if {$volts > 0.9 * $swing} {
+        return 1
+    } elseif {$volts < 0.1 * $swing} {
+        return 0
+    }
+    return X
+}
+
+# FIGURES
+
+# Wrong output bits: at each strobe every output must sit at the level of its input.
+proc measure::errors {waves vdd vddh from period count} {
+    if {$count < 1 || $period <= 0} {
+        error "errors needs a positive period and at least one strobe"
+    }
+    set times [column $waves time]
+    set wrong 0
+    foreach {input output} [pairs $waves] {
+        set in [column $waves $input]
+        set out [column $waves $output]
+        for {set k 0} {$k < $count} {incr k} {
+            set strobe [expr {$from + $k * $period}]
+            set wanted [expr {[value_at $times $in $strobe] > 0.5 * $vdd}]
+            if {[level [value_at $times $out $strobe] $vddh] ne $wanted} {
+                incr wrong
+            }
+        }
+    }
+    return $wrong
+}
+
+# Duty-cycle distortion of the last whole input pulse: its output pulse's width less its own, in ns.
+proc measure::dcd {waves vdd vddh} {
+    set times [column $waves time]
+    lassign [pairs $waves] input output
+    set in [column $waves $input]
+    set out [column $waves $output]
+    set in_rises [crossings $times $in [expr {0.5 * $vdd}] rise]
+    set in_falls [crossings $times $in [expr {0.5 * $vdd}] fall]
+    set pulse {}
+    foreach rise $in_rises {
+        foreach fall $in_falls {
+            if {$fall > $rise} {
+                lappend pulse [list $rise $fall]
+                break
+            }
+        }
+    }
+    foreach candidate [lreverse $pulse] {
+        lassign $candidate rise fall
+        set out_rise [lindex [crossings $times $out [expr {0.5 * $vddh}] rise $rise $fall] 0]
+        set out_fall [lindex [crossings $times $out [expr {0.5 * $vddh}] fall $fall] 0]
+        if {$out_rise ne "" && $out_fall ne ""} {
+            return [expr {abs(($out_fall - $out_rise) - ($fall - $rise)) * 1e9}]
+        }
+    }
+    error "no whole input pulse has an output pulse to compare"
+}
+
+# The output rail nearest each output at from: 0 or vddh.
+proc measure::rails {waves vddh from} {
+    set times [column $waves time]
+    set rails {}
+    foreach output [outputs $waves] {
+        set start [value_at $times [column $waves $output] $from]
+        lappend rails $output [expr {$start > 0.5 * $vddh ? $vddh : 0.0}]
+    }
+    return $rails
+}
+
+# Largest distance of any output from its starting rail between from and to, in V.
+proc measure::excursion {waves vddh from to} {
+    set times [column $waves time]
+    set worst 0.0
+    foreach {output rail} [rails $waves $vddh $from] {
+        foreach time $times value [column $waves $output] {
+            if {$time >= $from && $time <= $to} {
+                set worst [expr {max($worst, abs($value - $rail))}]
+            }
+        }
+    }
+    return $worst
+}
+
+# Output crossings of half the swing between from and to, with every input held.
+proc measure::false_edges {waves vddh from to} {
+    set times [column $waves time]
+    set count 0
+    foreach output [outputs $waves] {
+        incr count [llength [crossings $times [column $waves $output] [expr {0.5 * $vddh}] both $from $to]]
+    }
+    return $count
+}
+
+# Highest output voltage before PD is released (its last fall through vdd/2).
+proc measure::ramp_hold {waves vdd} {
+    set times [column $waves time]
+    set release [lindex [crossings $times [column $waves v(pd)] [expr {0.5 * $vdd}] fall] end]
+    if {$release eq ""} {
+        error "PD is never released"
+    }
+    set highest -Inf
+    foreach output [outputs $waves] {
+        foreach time $times value [column $waves $output] {
+            if {$time <= $release} {
+                set highest [expr {max($highest, $value)}]
+            }
+        }
+    }
+    return $highest
+}
+
+# Time from PD release until the last output has risen through 90 % of vddh for good, in us.
+proc measure::follow {waves vdd vddh} {
+    set times [column $waves time]
+    set release [lindex [crossings $times [column $waves v(pd)] [expr {0.5 * $vdd}] fall] end]
+    if {$release eq ""} {
+        error "PD is never released"
+    }
+    set last $release
+    foreach output [outputs $waves] {
+        set values [column $waves $output]
+        if {[level [lindex $values end] $vddh] ne 1} {
+            error "$output does not follow its input by the end of the run"
+        }
+        set rise [lindex [crossings $times $values [expr {0.9 * $vddh}] rise $release] end]
+        if {$rise eq ""} {
+            error "$output never rises after PD is released"
+        }
+        set last [expr {max($last, $rise)}]
+    }
+    return [expr {($last - $release) * 1e6}]
+}
+
+# Time from the last rise of VALID to the first output rising through half of vddh after it, in ns.
+proc measure::release {waves vddh} {
+    set times [column $waves time]
+    set half [expr {0.5 * $vddh}]
+    set valid [lindex [crossings $times [column $waves v(valid)] $half rise] end]
+    if {$valid eq ""} {
+        error "VALID never rises"
+    }
+    set first Inf
+    foreach output [outputs $waves] {
+        set rise [lindex [crossings $times [column $waves $output] $half rise $valid] 0]
+        if {$rise ne ""} {
+            set first [expr {min($first, $rise)}]
+        }
+    }
+    if {$first == Inf} {
+        error "no output rises after VALID"
+    }
+    return [expr {($first - $valid) * 1e9}]
+}
+
+# Largest distance of any saved node from its nearest rail (0, vdd or vddh) at each given time, in V.
+proc measure::settled {waves vdd vddh at_times} {
+    set times [column $waves time]
+    set nodes [lsearch -all -inline -regexp [dict get $waves names] {^v\(}]
+    if {$nodes eq {} || $at_times eq {}} {
+        error "settled needs saved nodes and at least one time"
+    }
+    set worst 0.0
+    foreach time $at_times {
+        foreach node $nodes {
+            set value [value_at $times [column $waves $node] $time]
+            set distance [expr {min(abs($value), abs($value - $vdd), abs($value - $vddh))}]
+            set worst [expr {max($worst, $distance)}]
+        }
+    }
+    return $worst
+}
+
+# COMMAND LINE
+
+proc measure::option {options name} {
+    if {[dict exists $options $name]} {
+        set value [dict get $options $name]
+    } elseif {[info exists ::env(SIGNOFF_[string toupper $name])]} {
+        set value $::env(SIGNOFF_[string toupper $name])
+    } else {
+        error "missing --$name"
+    }
+    if {![string is double -strict $value]} {
+        error "--$name takes a number, not '$value'"
+    }
+    return $value
+}
+
+proc measure::main {arguments} {
+    set arguments [lassign $arguments bench]
+    set options [dict create]
+    foreach {key value} $arguments {
+        if {![regexp {^--(\w+)$} $key -> name] || $value eq ""} {
+            error "usage: measure.tcl BENCH ?--file F? ?--vdd V? ?--vddh V? ?--from T --to T --period T --cycles N?"
+        }
+        dict set options $name $value
+    }
+    if {[dict exists $options file]} {
+        set path [dict get $options file]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) $bench.txt]
+    } else {
+        error "missing --file"
+    }
+    set waves [read_waves $path]
+    set vdd [option $options vdd]
+    set vddh [option $options vddh]
+    switch -- $bench {
+        chan {
+            set errors [errors $waves $vdd $vddh [option $options from] [option $options period] [option $options cycles]]
+            puts "errors = $errors"
+            puts "dcd_ns = [format %.6g [dcd $waves $vdd $vddh]]"
+        }
+        bank {
+            puts "errors = [errors $waves $vdd $vddh [option $options from] [option $options period] [option $options cycles]]"
+        }
+        bounce {
+            set from [option $options from]
+            set to [option $options to]
+            puts "excursion_v = [format %.6g [excursion $waves $vddh $from $to]]"
+            puts "false_edges = [false_edges $waves $vddh $from $to]"
+        }
+        ramp {
+            puts "vout_max_v = [format %.6g [ramp_hold $waves $vdd]]"
+            puts "t_follow_us = [format %.6g [follow $waves $vdd $vddh]]"
+        }
+        idle {
+            puts "core_rail_v = [format %.6g [settled $waves $vdd $vddh [list [option $options high] [option $options low]]]]"
+        }
+        brownout {
+            puts "t_release_ns = [format %.6g [release $waves $vddh]]"
+        }
+        default {
+            error "no measurement for bench '$bench'"
+        }
+    }
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "measure.tcl"} {
+    if {[catch {measure::main $::argv} message]} {
+        puts stderr "measure.tcl: $message"
+        exit 1
+    }
+}

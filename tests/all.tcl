@@ -1,0 +1,24 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+configure -tmpdir /tmp
+
+# cleanupTests clears the counts, so the hook keeps a running total.
+set passed 0
+set failed 0
+proc ::tcltest::cleanupTestsHook {} {
+    variable numTests
+    incr ::passed $numTests(Passed)
+    incr ::failed $numTests(Failed)
+}
+
+# A test file that stops with an error counts as one failure.
+foreach file [lsort [glob -directory [file dirname [file normalize [info script]]] test_*.tcl]] {
+    puts [file tail $file]
+    if {[catch {uplevel #0 [list source $file]} message]} {
+        puts "test file error: $message"
+        incr failed
+    }
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 || $passed == 0}]
