@@ -38,8 +38,11 @@ cout5 out5 vssh 100f
 cout6 out6 vssh 100f
 cout7 out7 vssh 100f
 
+* Gear integration, because the trapezoidal rule rings by microamps on the long idle steps.
+.options method=gear
+
 .control
-save i(vvddh) v(xbank.xch0.xcore.y) v(xbank.xch0.xcore.qc) v(xbank.xch0.xcore.qd)
+save i(vvddh) v(xbank.xch0.y) v(xbank.xch0.xcore.qc) v(xbank.xch0.xcore.qd)
 tran 0.5n 2u
 meas tran ipd avg i(vvddh) from=200n to=300n
 meas tran iq_high avg i(vvddh) from=1.6u to=1.7u
@@ -52,6 +55,6 @@ let iq_ua = -1e6 * iq_low
 print iq_ua
 set wr_singlescale
 set wr_vecnames
-wrdata idle.txt v(xbank.xch0.xcore.y) v(xbank.xch0.xcore.qc) v(xbank.xch0.xcore.qd)
+wrdata idle.txt v(xbank.xch0.y) v(xbank.xch0.xcore.qc) v(xbank.xch0.xcore.qd)
 .endc
 .end

@@ -344,7 +344,13 @@ proc measure::main {arguments} {
         chan {
             set errors [errors $waves $vdd $vddh [option $options from] [option $options period] [option $options cycles]]
             puts "errors = $errors"
-            puts "dcd_ns = [format %.6g [dcd $waves $vdd $vddh]]"
+            # An output that never pulses has no distortion to give, and nan fails the row.
+            if {[catch {dcd $waves $vdd $vddh} distortion]} {
+                puts stderr "measure.tcl: $distortion"
+                puts "dcd_ns = nan"
+            } else {
+                puts "dcd_ns = [format %.6g $distortion]"
+            }
         }
         bank {
             puts "errors = [errors $waves $vdd $vddh [option $options from] [option $options period] [option $options cycles]]"

@@ -120,6 +120,10 @@ test command-chan {the channel's figures as signoff reads them} -body {
     run_measure chan --file [file join $here cases measure_chan.txt] --vdd 1.8 --vddh 5.0 --from 9e-9 --period 10e-9 --cycles 3
 } -result [list 0 "errors = 0\ndcd_ns = 0.5"]
 
+test command-chan-held {an output held low counts its errors and gives no distortion} -body {
+    run_measure chan --file [file join $here cases measure_chan_held.txt] --vdd 1.8 --vddh 5.0 --from 9e-9 --period 10e-9 --cycles 3
+} -result [list 0 "errors = 1\nmeasure.tcl: no whole input pulse has an output pulse to compare\ndcd_ns = nan"]
+
 test command-missing-file {no waveform is a failure} -body {
     lindex [run_measure bank --file [file join $here cases no_such_file.txt] --vdd 1.8 --vddh 5.0 --from 0 --period 1 --cycles 1] 0
 } -result 1
