@@ -80,11 +80,11 @@ for {set i 0} {$i < $stack} {incr i} {
 }
 
 # THRESHOLD STAGE
-mos n MN1 500 -1100 2.55 17.5 D VDDL NS1 VSSH "trip 1.09 to 1.42 V over corners" -300
-mos n MN2 500 -1020 2.55 17.5 NS1 VDDL NS2 VSSH "large area, trip sigma under 1 mV" -300
-mos n MN3 500 -940 2.55 17.5 NS2 VDDL NS3 VSSH
-mos n MN4 500 -860 2.55 17.5 NS3 VDDL NS4 VSSH
-mos n MN5 500 -780 0.6 4.9 NS4 VDDL VSSH VSSH "sets the hysteresis" -300
+mos n MN1 500 -1100 2.55 11.2 D VDDL NS1 VSSH "trip 1.01 to 1.34 V over corners" -300
+mos n MN2 500 -1020 2.55 11.2 NS1 VDDL NS2 VSSH "large area, trip sigma near 1 mV" -300
+mos n MN3 500 -940 2.55 11.2 NS2 VDDL NS3 VSSH
+mos n MN4 500 -860 2.55 11.2 NS3 VDDL NS4 VSSH
+mos n MN5 500 -780 0.6 4 NS4 VDDL VSSH VSSH "sets the hysteresis" -300
 lappend out {T {narrow, so the hysteresis holds over N and P skew} 200 -765 0 0 0.2 0.2 {}}
 mos n MN6 500 -680 0.42 1 NS4 VALID VSSH VSSH "shorts MN5 while VALID is high" -300
 
