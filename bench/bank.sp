@@ -17,6 +17,7 @@ rpd source_pd pd 1k
 rclk source_clk clk 1k
 
 * ADDRESS INPUTS
+* measure.tcl strobes every output 18 ns into each cycle from 1.2 us (signoff/levelshift.toml).
 rin0 source_in0 in0 1k
 rin1 source_in1 in1 1k
 rin2 source_in2 in2 1k

@@ -31,6 +31,7 @@ rpd source_pd pd 1k
 rclk source_clk clk 1k
 
 * ADDRESS INPUTS
+* measure.tcl reads the outputs from 1.29 us to the end (signoff/levelshift.toml).
 * Half the outputs high and half low
 rin0 vddl in0 1k
 rin1 vddl in1 1k

@@ -21,30 +21,13 @@ cload out 0 100f
 xdet rel validl vddl 0 vddh 0 ls_det
 cvalidl validl 0 5f
 
-.csparam low_supply = {vdd}
-.csparam high_supply = {vddh}
-
+* measure.tcl times the last whole input cycle, and strobes the output 9 ns after each edge
+* from 24 ns (signoff/levelshift.toml).
 .control
-save in out vsense#branch
-tran 10p 80n 20n
-
-let low_half = low_supply / 2
-let high_half = high_supply / 2
-
-* An edge that never comes (REL held low) leaves these at -1 ns, so the delay cannot pass.
-let tpd_rise = -1e-9
-let tpd_fall = -1e-9
-meas tran tpd_rise trig v(in) val=$&low_half rise=1 td=60n targ v(out) val=$&high_half rise=1 td=60n
-meas tran tpd_fall trig v(in) val=$&low_half fall=1 td=60n targ v(out) val=$&high_half fall=1 td=60n
-meas tran charge integ vsense#branch from=60n to=80n
-
-let tpd_rise_ns = tpd_rise * 1e9
-let tpd_fall_ns = tpd_fall * 1e9
-let e_cycle_pj = charge * high_supply * 1e12
-print tpd_rise_ns tpd_fall_ns e_cycle_pj
-
+save in out i(vsense)
+tran 10p 90n 20n
 set wr_singlescale
 set wr_vecnames
-wrdata chan.txt v(in) v(out)
+wrdata chan.txt v(in) v(out) i(vsense)
 .endc
 .end

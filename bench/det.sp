@@ -8,7 +8,7 @@ vddl vddl 0 pwl(0 0 {tstart} 0 {tstart+tfast} 0.8 {tstart+tfast+tslow} {vdd}
 
 * VDDH through its own current probe
 vddh vddh_supply 0 {vddh}
-vdet vddh_supply vddh 0
+vsense vddh_supply vddh 0
 
 xdut valid validl vddl 0 vddh 0 ls_det
 
@@ -16,18 +16,12 @@ xdut valid validl vddl 0 vddh 0 ls_det
 cvalid valid 0 10f
 cvalidl validl 0 5f
 
+* measure.tcl reads the bias over 0.05 to 0.15 ms and 20.7 to 21.3 ms (signoff/levelshift.toml).
 .control
-save v(vddl) v(vddh) v(valid) vdet#branch
+save v(vddl) v(valid) i(vsense)
 tran 5u 41.6m
-let half = v(vddh)[0]/2
-meas tran vtrip_v find v(vddl) when v(valid)=half rise=1
-meas tran vtrip_fall_v find v(vddl) when v(valid)=half fall=1
-let hyst_v = vtrip_v - vtrip_fall_v
-print hyst_v
-
-* bias with VDDL absent, then with VDDL present
-let idet = vdet#branch*1e6
-meas tran ibias_ua avg idet from=0.05m to=0.15m
-meas tran ibias_ua avg idet from=20.7m to=21.3m
+set wr_singlescale
+set wr_vecnames
+wrdata det.txt v(vddl) v(valid) i(vsense)
 .endc
 .end

@@ -4,11 +4,14 @@ Level-shifter bank: VDDH current in power-down and at rest, and the core nodes a
 
 * SUPPLIES
 vvddl vddl 0 {vdd}
-vvddh vddh 0 {vddh}
+vvddh vddh_supply 0 {vddh}
+vsense vddh_supply vddh 0
 vvssl vssl 0 0
 vvssh vssh 0 0
 
 * CONTROL
+* measure.tcl averages the current over 200 to 300 ns, 1.6 to 1.7 us and 1.9 to 2 us
+* (signoff/levelshift.toml), and reads the core nodes at the start of the last two.
 * Power-down until 300 ns, then a wake on 26 clock cycles. Every input rises at 1.4 us and
 * falls at 1.7 us, and each state is read 200 ns after its edge.
 vpd source_pd 0 pwl(0 {vdd} 300n {vdd} 300.2n 0)
@@ -42,19 +45,10 @@ cout7 out7 vssh 100f
 .options method=gear
 
 .control
-save i(vvddh) v(xbank.xch0.y) v(xbank.xch0.xcore.qc) v(xbank.xch0.xcore.qd)
+save i(vsense) v(xbank.xch0.y) v(xbank.xch0.xcore.qc) v(xbank.xch0.xcore.qd)
 tran 0.5n 2u
-meas tran ipd avg i(vvddh) from=200n to=300n
-meas tran iq_high avg i(vvddh) from=1.6u to=1.7u
-meas tran iq_low avg i(vvddh) from=1.9u to=2u
-let ipd_ua = -1e6 * ipd
-let iq_ua = -1e6 * iq_high
-print ipd_ua
-print iq_ua
-let iq_ua = -1e6 * iq_low
-print iq_ua
 set wr_singlescale
 set wr_vecnames
-wrdata idle.txt v(xbank.xch0.y) v(xbank.xch0.xcore.qc) v(xbank.xch0.xcore.qd)
+wrdata idle.txt v(xbank.xch0.y) v(xbank.xch0.xcore.qc) v(xbank.xch0.xcore.qd) i(vsense)
 .endc
 .end

@@ -110,6 +110,31 @@ proc measure::value_at {times values time} {
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
+# Trapezoidal integral of values from from to to, with the ends interpolated.
+proc measure::integral {times values from to} {
+    if {$to <= $from} {
+        error "an integral needs from before to, not $from and $to"
+    }
+    set points [list [list $from [value_at $times $values $from]]]
+    foreach time $times value $values {
+        if {$time > $from && $time < $to} {
+            lappend points [list $time $value]
+        }
+    }
+    lappend points [list $to [value_at $times $values $to]]
+    set sum 0.0
+    foreach previous [lrange $points 0 end-1] next [lrange $points 1 end] {
+        lassign $previous t0 v0
+        lassign $next t1 v1
+        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    return $sum
+}
+
+proc measure::average {times values from to} {
+    return [expr {[integral $times $values $from $to] / ($to - $from)}]
+}
+
 # Times at which values cross level, going up (rise), down (fall) or either way (both).
 proc measure::crossings {times values level direction {from -Inf} {to Inf}} {
     set found {}
@@ -189,6 +214,58 @@ proc measure::dcd {waves vdd vddh} {
         }
     }
     error "no whole input pulse has an output pulse to compare"
+}
+
+# The last whole input cycle: its rise, its fall and the next rise.
+proc measure::last_cycle {waves vdd} {
+    set times [column $waves time]
+    lassign [pairs $waves] input
+    set half [expr {0.5 * $vdd}]
+    set rises [crossings $times [column $waves $input] $half rise]
+    set falls [crossings $times [column $waves $input] $half fall]
+    for {set k [expr {[llength $rises] - 1}]} {$k > 0} {incr k -1} {
+        set start [lindex $rises $k-1]
+        set end [lindex $rises $k]
+        foreach fall $falls {
+            if {$fall > $start && $fall < $end} {
+                return [list $start $fall $end]
+            }
+        }
+    }
+    error "the input has no whole cycle"
+}
+
+# Delay from an input crossing at time to the next output crossing the same way, in ns.
+proc measure::delay {waves vddh edge time} {
+    set times [column $waves time]
+    lassign [pairs $waves] -> output
+    set crossing [lindex [crossings $times [column $waves $output] [expr {0.5 * $vddh}] $edge $time] 0]
+    if {$crossing eq ""} {
+        error "the output never makes its $edge after the input's at [format %.4g [expr {$time * 1e9}]] ns"
+    }
+    return [expr {($crossing - $time) * 1e9}]
+}
+
+# Supply energy over one input cycle from the current of the sense source, in pJ.
+proc measure::energy {waves vddh from to} {
+    set times [column $waves time]
+    return [expr {[integral $times [column $waves i(vsense)] $from $to] * $vddh * 1e12}]
+}
+
+# VDDL at the first crossing of VALID through half of vddh, rising or falling.
+proc measure::trip {waves vddh edge} {
+    set times [column $waves time]
+    set crossing [lindex [crossings $times [column $waves v(valid)] [expr {0.5 * $vddh}] $edge] 0]
+    if {$crossing eq ""} {
+        error "VALID never makes its $edge"
+    }
+    return [value_at $times [column $waves v(vddl)] $crossing]
+}
+
+# Average current of the sense source over a window, in uA.
+proc measure::current {waves window} {
+    lassign $window from to
+    return [expr {[average [column $waves time] [column $waves i(vsense)] $from $to] * 1e6}]
 }
 
 # The output rail nearest each output at from: 0 or vddh.
@@ -321,12 +398,25 @@ proc measure::option {options name} {
     return $value
 }
 
+# A window given as FROM,TO in seconds.
+proc measure::window {options name} {
+    if {![dict exists $options $name]} {
+        error "missing --$name"
+    }
+    set window [split [dict get $options $name] ,]
+    lassign $window from to
+    if {[llength $window] != 2 || ![string is double -strict $from] || ![string is double -strict $to] || $to <= $from} {
+        error "--$name takes FROM,TO with FROM before TO, not '[dict get $options $name]'"
+    }
+    return $window
+}
+
 proc measure::main {arguments} {
     set arguments [lassign $arguments bench]
     set options [dict create]
     foreach {key value} $arguments {
         if {![regexp {^--(\w+)$} $key -> name] || $value eq ""} {
-            error "usage: measure.tcl BENCH ?--file F? ?--vdd V? ?--vddh V? ?--from T --to T --period T --cycles N?"
+            error "usage: measure.tcl BENCH ?--file F? ?--vdd V? ?--vddh V? ?--NAME VALUE ...?"
         }
         dict set options $name $value
     }
@@ -344,6 +434,24 @@ proc measure::main {arguments} {
         chan {
             set errors [errors $waves $vdd $vddh [option $options from] [option $options period] [option $options cycles]]
             puts "errors = $errors"
+            # A channel that the detector still holds has no edge to time, and nan fails a delay row.
+            if {[catch {last_cycle $waves $vdd} cycle]} {
+                puts stderr "measure.tcl: $cycle"
+                puts "tpd_rise_ns = nan"
+                puts "tpd_fall_ns = nan"
+                puts "e_cycle_pj = nan"
+            } else {
+                lassign $cycle rise fall end
+                foreach {name edge time} [list tpd_rise_ns rise $rise tpd_fall_ns fall $fall] {
+                    if {[catch {delay $waves $vddh $edge $time} value]} {
+                        puts stderr "measure.tcl: $value"
+                        puts "$name = nan"
+                    } else {
+                        puts "$name = [format %.6g $value]"
+                    }
+                }
+                puts "e_cycle_pj = [format %.6g [energy $waves $vddh $rise $end]]"
+            }
             # An output that never pulses has no distortion to give, and nan fails the row.
             if {[catch {dcd $waves $vdd $vddh} distortion]} {
                 puts stderr "measure.tcl: $distortion"
@@ -366,7 +474,21 @@ proc measure::main {arguments} {
             puts "t_follow_us = [format %.6g [follow $waves $vdd $vddh]]"
         }
         idle {
-            puts "core_rail_v = [format %.6g [settled $waves $vdd $vddh [list [option $options high] [option $options low]]]]"
+            set high [window $options high]
+            set low [window $options low]
+            puts "ipd_ua = [format %.6g [current $waves [window $options pd]]]"
+            puts "iq_ua = [format %.6g [current $waves $high]]"
+            puts "iq_ua = [format %.6g [current $waves $low]]"
+            puts "core_rail_v = [format %.6g [settled $waves $vdd $vddh [list [lindex $high 0] [lindex $low 0]]]]"
+        }
+        det {
+            set rising [trip $waves $vddh rise]
+            set falling [trip $waves $vddh fall]
+            puts "vtrip_v = [format %.6g $rising]"
+            puts "vtrip_fall_v = [format %.6g $falling]"
+            puts "hyst_v = [format %.6g [expr {$rising - $falling}]]"
+            puts "ibias_ua = [format %.6g [current $waves [window $options absent]]]"
+            puts "ibias_ua = [format %.6g [current $waves [window $options present]]]"
         }
         brownout {
             puts "t_release_ns = [format %.6g [release $waves $vddh]]"

@@ -33,7 +33,7 @@ test errors-early-strobe {strobes inside the delay see every bit wrong} -body {
 } -result 4
 
 test errors-chan {a channel that follows its input} -body {
-    measure::errors [case chan] 1.8 5.0 9e-9 10e-9 3
+    measure::errors [case chan] 1.8 5.0 9e-9 10e-9 4
 } -result 0
 
 test errors-pairs {an input with no output is refused} -body {
@@ -44,6 +44,38 @@ test errors-pairs {an input with no output is refused} -body {
 test dcd-known {1.0 ns rise and 1.5 ns fall delay give 0.5 ns} -body {
     near [measure::dcd [case chan] 1.8 5.0] 0.5
 } -result 1
+
+# DELAY AND ENERGY
+test cycle-last {the last whole input cycle} -body {
+    lmap time [measure::last_cycle [case chan] 1.8] {format %.4g [expr {$time * 1e9}]}
+} -result {10.1 20.1 30.1}
+
+test delay-edges {1.0 ns rising and 1.5 ns falling, never swapped} -body {
+    list [near [measure::delay [case chan] 5.0 rise 10.1e-9] 1.0] [near [measure::delay [case chan] 5.0 fall 20.1e-9] 1.5]
+} -result {1 1}
+
+test delay-missing {an output that never moves has no delay} -body {
+    measure::delay [case chan_held] 5.0 rise 10.1e-9
+} -returnCodes error -match glob -result {*never makes its rise*}
+
+test energy-known {100 uA for 0.4 ns of a cycle at 5 V is 0.2 pJ} -body {
+    near [measure::energy [case chan] 5.0 10.1e-9 30.1e-9] 0.2
+} -result 1
+
+test integral-ends {the ends of a window are interpolated} -body {
+    set times {0 1 2}
+    set values {0 2 2}
+    list [measure::integral $times $values 0.5 1.5] [measure::average $times $values 0 2]
+} -result {1.75 1.5}
+
+# DETECTOR
+test trip-edges {the rising and the falling trip, never swapped} -body {
+    list [near [measure::trip [case det] 5.0 rise] 1.2] [near [measure::trip [case det] 5.0 fall] 1.14]
+} -result {1 1}
+
+test bias-windows {bias with VDDL absent and present} -body {
+    list [near [measure::current [case det] {0.1e-3 0.9e-3}] 0.001 1e-9] [near [measure::current [case det] {8.2e-3 8.8e-3}] 0.3 1e-9]
+} -result {1 1}
 
 # BOUNCE
 test excursion-worst {the deepest dip of any output} -body {
@@ -112,17 +144,38 @@ test input-no-time {a header without time fails} -body {
 } -returnCodes error -match glob -result {*must name time*}
 
 test input-outside {a strobe after the run fails} -body {
-    measure::errors [case chan] 1.8 5.0 9e-9 10e-9 4
+    measure::errors [case chan] 1.8 5.0 9e-9 10e-9 5
 } -returnCodes error -match glob -result {*outside the waveform*}
 
 # COMMAND LINE
 test command-chan {the channel's figures as signoff reads them} -body {
-    run_measure chan --file [file join $here cases measure_chan.txt] --vdd 1.8 --vddh 5.0 --from 9e-9 --period 10e-9 --cycles 3
-} -result [list 0 "errors = 0\ndcd_ns = 0.5"]
+    run_measure chan --file [file join $here cases measure_chan.txt] --vdd 1.8 --vddh 5.0 --from 9e-9 --period 10e-9 --cycles 4
+} -result [list 0 "errors = 0\ntpd_rise_ns = 1\ntpd_fall_ns = 1.5\ne_cycle_pj = 0.2\ndcd_ns = 0.5"]
 
-test command-chan-held {an output held low counts its errors and gives no distortion} -body {
-    run_measure chan --file [file join $here cases measure_chan_held.txt] --vdd 1.8 --vddh 5.0 --from 9e-9 --period 10e-9 --cycles 3
-} -result [list 0 "errors = 1\nmeasure.tcl: no whole input pulse has an output pulse to compare\ndcd_ns = nan"]
+test command-chan-held {an output held low counts its errors and gives no delay or distortion} -body {
+    run_measure chan --file [file join $here cases measure_chan_held.txt] --vdd 1.8 --vddh 5.0 --from 9e-9 --period 10e-9 --cycles 4
+} -result [list 0 [join {
+    {errors = 2}
+    {measure.tcl: the output never makes its rise after the input's at 10.1 ns}
+    {tpd_rise_ns = nan}
+    {measure.tcl: the output never makes its fall after the input's at 20.1 ns}
+    {tpd_fall_ns = nan}
+    {e_cycle_pj = 0}
+    {measure.tcl: no whole input pulse has an output pulse to compare}
+    {dcd_ns = nan}
+} \n]]
+
+test command-det {the detector's figures as signoff reads them} -body {
+    run_measure det --file [file join $here cases measure_det.txt] --vdd 1.8 --vddh 5.0 --absent 0.1e-3,0.9e-3 --present 8.2e-3,8.8e-3
+} -result [list 0 "vtrip_v = 1.2\nvtrip_fall_v = 1.14\nhyst_v = 0.06\nibias_ua = 0.001\nibias_ua = 0.3"]
+
+test command-idle {currents over their windows and the nodes at each window's start} -body {
+    run_measure idle --file [file join $here cases measure_idle.txt] --vdd 1.8 --vddh 5.0 --pd 0,0.5e-6 --high 1e-6,1.5e-6 --low 2e-6,2.5e-6
+} -result [list 0 "ipd_ua = 0.35\niq_ua = 0.55\niq_ua = 0.7\ncore_rail_v = 0.02"]
+
+test command-bad-window {a window that ends before it starts is a failure} -body {
+    lindex [run_measure det --file [file join $here cases measure_det.txt] --vdd 1.8 --vddh 5.0 --absent 0.9e-3,0.1e-3 --present 8.2e-3,8.8e-3] 0
+} -result 1
 
 test command-missing-file {no waveform is a failure} -body {
     lindex [run_measure bank --file [file join $here cases no_such_file.txt] --vdd 1.8 --vddh 5.0 --from 0 --period 1 --cycles 1] 0

@@ -22,9 +22,9 @@ is drawn yet), simulated by `signoff sim` or `signoff run` on the kit's models.
   one bin (MP2A and MP2B, MP7A and MP7B), and ls_in's inverter PMOS is 2.5 um, below the 01v8
   edge at 3 um.
 - **VDDL 1.2 V runs were voided.** While the detector holds REL at 1.2 V the output never moves,
-  the delay measures fail and signoff voids the whole run. The chan bench presets both delays to
-  -1 ns, which can never pass a delay row, and lists them in `may_fail`, so the run still prints
-  `errors`.
+  so a delay measure in the deck failed and signoff voided the whole run, `errors` with it. Every
+  figure is now computed by `bench/measure.tcl` from the waveform that the deck writes, and a
+  channel with no output edge prints its errors, and nan for its delays, which fails a delay row.
 - **The worst delay corner is ss_hot, not snfp_cold.** The design review expected the slow-N
   corners at VDDL 1.62 V to be slowest. The fall delay is set by MN2 and stage 2 at VDDH 4.5 V,
   so ss_hot is worst (1.35 ns mean + 3 sigma). Mismatch sigma is only 5 to 8 ps.
