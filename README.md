@@ -23,7 +23,42 @@ sky130_fd_sc_hd and simulated on the kit's cell netlists.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, because no layout is drawn yet, so rows that the
+specification judges extracted are shown here on the schematic and are not signed off. All come
+from one `signoff run signoff/levelshift.toml` in `.ci/run` on a clean clone of commit 4116913
+(later commits change only documents). A band is mean - 3 sigma to mean + 3 sigma over 30
+mismatch samples. Project rows are our own, in `signoff/levelshift.toml`.
+
+| Row | Limit | tt | ss_hot | ff_hot | snfp_cold | fnsp_hot |
+|---|---|---|---|---|---|---|
+| tpd_rise, ns, band at VDDL 1.62 V | at most 3.0 | 0.801 to 0.828 | 1.018 to 1.051 | 0.798 to 0.822 | 0.716 to 0.747 | 0.903 to 0.928 |
+| tpd_fall, ns, band at VDDL 1.62 V | at most 3.0 | 1.037 to 1.074 | 1.296 to 1.346 | 0.975 to 1.006 | 0.973 to 1.019 | 1.112 to 1.147 |
+| energy, pJ a cycle | at most 6 | 4.18 | 3.34 | 5.17 | 4.98 | 3.47 |
+| pd_current, uA | at most 1 | | | 0.321 | | |
+| quiescent, uA, inputs high / low | at most 2 | 0.251 / 0.306 | | | | |
+| bounce_excursion, V | at most 0.25 | 0.8e-6 | 1.2e-6 | 1.9e-6 | 0.7e-6 | 2.9e-6 |
+| bounce_false | 0 | 0 | 0 | 0 | 0 | 0 |
+| ramp_hold, V | at most 0.5 | 0.1e-6 | 16e-6 | 21e-6 | 0.1e-6 | 19e-6 |
+| wake, us | at most 2 | 0.877 | 0.877 | 0.877 | 0.877 | 0.877 |
+| function_tt, wrong bits | 0 | 0 | | | | |
+| function, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
+| detector_trip, V, band | 0.9 to 1.5 | 1.171 to 1.179 | 1.079 to 1.087 | 1.147 to 1.155 | 1.332 to 1.341 | 1.010 to 1.018 |
+| detector_bias, uA, VDDL absent / present | at most 0.5 | 0.00005 / 0.240 | 0.00007 / 0.145 | 0.0005 / 0.276 | 0.00005 / 0.396 | 0.0009 / 0.156 |
+| model_delay | at most 15 % | not built | | | | |
+| logic_bench | 0 | not built | | | | |
+| flow_violations | 0 | not built | | | | |
+| setup_slack, hold_slack | at least 0 | not built | | | | |
+| vddl_1v2 (stretch), wrong levels at VDDL 1.2 V | 0 | 0 | | | | |
+| dcd (stretch), ns | at most 0.5 | 0.231 | 0.284 | 0.177 | 0.263 | 0.200 |
+| brownout_wake (project), ns | at least 800 | 885 | 864 | 863 | 879 | 880 |
+| detector_fall (project), V, band | 0.9 to 1.5 | 1.112 to 1.117 | 1.019 to 1.024 | 1.081 to 1.086 | 1.267 to 1.271 | 0.958 to 0.963 |
+| detector_hysteresis (project), V | 0.05 to 0.07 | 0.061 | 0.061 | 0.067 | 0.067 | 0.054 |
+| core_settled (project), V | at most 0.05 | 29e-6 | 44e-6 | 47e-6 | 43e-6 | 31e-6 |
+
+The corners are those of the locked limits: tt (1.8 V, 5.0 V, 27 C), ss_hot (1.62 V, 4.5 V,
+85 C), ff_hot (1.98 V, 5.5 V, 85 C), snfp_cold (kit corner "fs", 1.62 V, 5.5 V, -40 C) and
+fnsp_hot (kit corner "sf", 1.98 V, 4.5 V, 85 C). The delay rows run at VDDL 1.62 V at every
+corner. Everything not yet built or met is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 

@@ -108,4 +108,7 @@ benches' source resistors.
 
 ## CI time
 
-CI_TIME
+A whole `.ci/run` on a clean clone of commit 4116913 took 441 s of wall time (45 CPU minutes)
+on eight cores: the netlists, synthesis and unit tests take seconds, and `signoff run` the rest,
+with 156 chan runs, 155 det runs, five runs each of the bank benches, and the planted fault
+(38 s, one idle run at tt).
