@@ -60,16 +60,34 @@ The corners are those of the locked limits: tt (1.8 V, 5.0 V, 27 C), ss_hot (1.6
 fnsp_hot (kit corner "sf", 1.98 V, 4.5 V, 85 C). The delay rows run at VDDL 1.62 V at every
 corner. Everything not yet built or met is listed in `signoff/pending`, which CI prints.
 
+## Benches
+
+Each bench is a plain ngspice deck under `bench/` that writes the waveforms its figures need.
+`bench/measure.tcl` computes every figure from them, and `tests/test_measure.tcl` checks each rule
+on known waveforms.
+
+| Bench | Circuit and stimulus | Figures |
+|---|---|---|
+| chan | one ls_chan, REL from an ls_det, 50 MHz input | tpd_rise_ns, tpd_fall_ns, e_cycle_pj, dcd_ns, errors |
+| det | ls_det alone, VDDL ramped up and down over 20 ms each way | vtrip_v, vtrip_fall_v, hyst_v, ibias_ua (absent and present) |
+| idle | the bank in power-down, then at rest with every input high and then low | ipd_ua, iq_ua (both states), core_rail_v |
+| bounce | the bank after the wake, 300 mV steps with 0.5 ns edges on VDDL and VSSL, alone, together and apart | excursion_v, false_edges |
+| ramp | the bank, VDDL from 0 V in 10 us with PD and inputs high, then PD released | vout_max_v, t_follow_us |
+| bank | the bank, wake, then 100 cycles of a 50 MHz address pattern (`bench/pattern.inc`) | errors |
+| brownout | the bank running with PD low, VDDL down to 0 V and back in 10 us | t_release_ns |
+
 ## Set-up
 
 ```
-export PDK_ROOT=/opt/pdk
+make sim
 make test
 ```
 
-`make test` builds every netlist from source, runs the unit tests of the project's own
-measurements and scripts, and then runs `signoff run signoff/levelshift.toml`. `.ci/run` does the
-same on a clean clone and prints `signoff/pending`.
+`make sim` runs the bank bench at the typical corner on transistors. `make test` builds every
+netlist from source, runs the unit tests of the project's own measurements and scripts, and then
+runs `signoff run signoff/levelshift.toml`. Both take the kit from `$PDK_ROOT` (default
+`/opt/pdk`). `.ci/run` does the same as `make test` on a clean clone and prints
+`signoff/pending`.
 
 ## Make targets
 
