@@ -188,34 +188,6 @@ proc measure::errors {waves vdd vddh from period count} {
     return $wrong
 }
 
-# Duty-cycle distortion of the last whole input pulse: its output pulse's width less its own, in ns.
-proc measure::dcd {waves vdd vddh} {
-    set times [column $waves time]
-    lassign [pairs $waves] input output
-    set in [column $waves $input]
-    set out [column $waves $output]
-    set in_rises [crossings $times $in [expr {0.5 * $vdd}] rise]
-    set in_falls [crossings $times $in [expr {0.5 * $vdd}] fall]
-    set pulse {}
-    foreach rise $in_rises {
-        foreach fall $in_falls {
-            if {$fall > $rise} {
-                lappend pulse [list $rise $fall]
-                break
-            }
-        }
-    }
-    foreach candidate [lreverse $pulse] {
-        lassign $candidate rise fall
-        set out_rise [lindex [crossings $times $out [expr {0.5 * $vddh}] rise $rise $fall] 0]
-        set out_fall [lindex [crossings $times $out [expr {0.5 * $vddh}] fall $fall] 0]
-        if {$out_rise ne "" && $out_fall ne ""} {
-            return [expr {abs(($out_fall - $out_rise) - ($fall - $rise)) * 1e9}]
-        }
-    }
-    error "no whole input pulse has an output pulse to compare"
-}
-
 # The last whole input cycle: its rise, its fall and the next rise.
 proc measure::last_cycle {waves vdd} {
     set times [column $waves time]
@@ -434,30 +406,22 @@ proc measure::main {arguments} {
         chan {
             set errors [errors $waves $vdd $vddh [option $options from] [option $options period] [option $options cycles]]
             puts "errors = $errors"
-            # A channel that the detector still holds has no edge to time, and nan fails a delay row.
-            if {[catch {last_cycle $waves $vdd} cycle]} {
-                puts stderr "measure.tcl: $cycle"
-                puts "tpd_rise_ns = nan"
-                puts "tpd_fall_ns = nan"
-                puts "e_cycle_pj = nan"
-            } else {
-                lassign $cycle rise fall end
-                foreach {name edge time} [list tpd_rise_ns rise $rise tpd_fall_ns fall $fall] {
-                    if {[catch {delay $waves $vddh $edge $time} value]} {
-                        puts stderr "measure.tcl: $value"
-                        puts "$name = nan"
-                    } else {
-                        puts "$name = [format %.6g $value]"
-                    }
-                }
-                puts "e_cycle_pj = [format %.6g [energy $waves $vddh $rise $end]]"
+            # A channel that the detector still holds has no edge to time, and nan fails its rows.
+            set figures [dict create tpd_rise_ns nan tpd_fall_ns nan e_cycle_pj nan dcd_ns nan]
+            if {[catch {
+                lassign [last_cycle $waves $vdd] rise fall end
+                dict set figures e_cycle_pj [format %.6g [energy $waves $vddh $rise $end]]
+                set rise_delay [delay $waves $vddh rise $rise]
+                dict set figures tpd_rise_ns [format %.6g $rise_delay]
+                set fall_delay [delay $waves $vddh fall $fall]
+                dict set figures tpd_fall_ns [format %.6g $fall_delay]
+                # The output pulse is longer than the input's by the fall delay less the rise delay.
+                dict set figures dcd_ns [format %.6g [expr {abs($fall_delay - $rise_delay)}]]
+            } message]} {
+                puts stderr "measure.tcl: $message"
             }
-            # An output that never pulses has no distortion to give, and nan fails the row.
-            if {[catch {dcd $waves $vdd $vddh} distortion]} {
-                puts stderr "measure.tcl: $distortion"
-                puts "dcd_ns = nan"
-            } else {
-                puts "dcd_ns = [format %.6g $distortion]"
+            dict for {name value} $figures {
+                puts "$name = $value"
             }
         }
         bank {

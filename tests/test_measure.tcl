@@ -41,10 +41,6 @@ test errors-pairs {an input with no output is refused} -body {
 } -returnCodes error -match glob -result {*no v(in...)*}
 
 # DUTY-CYCLE DISTORTION
-test dcd-known {1.0 ns rise and 1.5 ns fall delay give 0.5 ns} -body {
-    near [measure::dcd [case chan] 1.8 5.0] 0.5
-} -result 1
-
 # DELAY AND ENERGY
 test cycle-last {the last whole input cycle} -body {
     lmap time [measure::last_cycle [case chan] 1.8] {format %.4g [expr {$time * 1e9}]}
@@ -152,16 +148,18 @@ test command-chan {the channel's figures as signoff reads them} -body {
     run_measure chan --file [file join $here cases measure_chan.txt] --vdd 1.8 --vddh 5.0 --from 9e-9 --period 10e-9 --cycles 4
 } -result [list 0 "errors = 0\ntpd_rise_ns = 1\ntpd_fall_ns = 1.5\ne_cycle_pj = 0.2\ndcd_ns = 0.5"]
 
+test command-chan-slow-rise {a rise slower than the fall gives the same distortion} -body {
+    run_measure chan --file [file join $here cases measure_chan_slow_rise.txt] --vdd 1.8 --vddh 5.0 --from 9e-9 --period 10e-9 --cycles 4
+} -result [list 0 "errors = 0\ntpd_rise_ns = 1.5\ntpd_fall_ns = 1\ne_cycle_pj = 0.2\ndcd_ns = 0.5"]
+
 test command-chan-held {an output held low counts its errors and gives no delay or distortion} -body {
     run_measure chan --file [file join $here cases measure_chan_held.txt] --vdd 1.8 --vddh 5.0 --from 9e-9 --period 10e-9 --cycles 4
 } -result [list 0 [join {
     {errors = 2}
     {measure.tcl: the output never makes its rise after the input's at 10.1 ns}
     {tpd_rise_ns = nan}
-    {measure.tcl: the output never makes its fall after the input's at 20.1 ns}
     {tpd_fall_ns = nan}
     {e_cycle_pj = 0}
-    {measure.tcl: no whole input pulse has an output pulse to compare}
     {dcd_ns = nan}
 } \n]]
 
