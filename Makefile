@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/levelshift.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := ls_in ls_core ls_drv ls_det
-NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/xschem/ls_chan.spice
 
 CORNER ?= tt
 VDDL ?= 1.8
@@ -31,6 +31,12 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# The drawn channel's schematic: its three leaves as subcircuits, then spice/ls_chan.spice.
+build/xschem/ls_chan.spice: build/xschem/ls_in.spice build/xschem/ls_core.spice build/xschem/ls_drv.spice spice/ls_chan.spice
+	{ for leaf in $(filter build/xschem/%,$^); do \
+	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$leaf; done; \
+	  cat spice/ls_chan.spice; } > $@
 
 # SEQUENCER
 rtl: build/ls_seq/ls_seq.spice

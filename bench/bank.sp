@@ -10,9 +10,10 @@ vvssl vssl 0 0
 vvssh vssh 0 0
 
 * CONTROL
-* PD is released at 100 ns; the 20 MHz clock stops after 24 cycles, well past the wake.
+* PD is released at 100 ns. The 20 MHz clock runs through the whole pattern, as it does on the
+* chip, so the sequencer switches beside the channels.
 vpd source_pd 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
-vclk source_clk 0 pulse(0 {vdd} 25n 200p 200p 24.8n 50n 24)
+vclk source_clk 0 pulse(0 {vdd} 25n 200p 200p 24.8n 50n)
 rpd source_pd pd 1k
 rclk source_clk clk 1k
 

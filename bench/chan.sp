@@ -1,5 +1,4 @@
 chan: one channel at 50 MHz, REL from the detector
-.include ../spice/ls_chan.spice
 
 * SUPPLIES
 vvddl vddl 0 {vdd}

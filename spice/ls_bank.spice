@@ -1,6 +1,5 @@
 * Eight-channel level-shifter bank with its release channel, detector and sequencer
 
-.include ls_chan.spice
 .include ../build/ls_seq/ls_seq.spice
 
 .subckt ls_bank IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 PD CLK

@@ -140,28 +140,3 @@ C {lab_pin.sym} 1300 0 0 1 {name=l71 lab=VSSH}
 C {lab_pin.sym} 1300 30 0 1 {name=l72 lab=VSSH}
 T {clears QC, overpowers MP9} 1320 -10 0 0 0.2 0.2 {}
 
-T {estimated wiring} 0 320 0 0 0.2 0.2 {}
-C {capa.sym} 0 400 0 0 {name=C1 value=2f}
-C {lab_pin.sym} 0 370 0 1 {name=l73 lab=QA}
-C {lab_pin.sym} 0 430 0 1 {name=l74 lab=VSSH}
-C {capa.sym} 100 400 0 0 {name=C2 value=1f}
-C {lab_pin.sym} 100 370 0 1 {name=l75 lab=QN}
-C {lab_pin.sym} 100 430 0 1 {name=l76 lab=VSSH}
-C {capa.sym} 200 400 0 0 {name=C3 value=1f}
-C {lab_pin.sym} 200 370 0 1 {name=l77 lab=QP}
-C {lab_pin.sym} 200 430 0 1 {name=l78 lab=VSSH}
-C {capa.sym} 300 400 0 0 {name=C4 value=2f}
-C {lab_pin.sym} 300 370 0 1 {name=l79 lab=Y}
-C {lab_pin.sym} 300 430 0 1 {name=l80 lab=VSSH}
-C {capa.sym} 400 400 0 0 {name=C5 value=2f}
-C {lab_pin.sym} 400 370 0 1 {name=l81 lab=QC}
-C {lab_pin.sym} 400 430 0 1 {name=l82 lab=VSSH}
-C {capa.sym} 500 400 0 0 {name=C6 value=1f}
-C {lab_pin.sym} 500 370 0 1 {name=l83 lab=QD}
-C {lab_pin.sym} 500 430 0 1 {name=l84 lab=VSSH}
-C {capa.sym} 600 400 0 0 {name=C7 value=1f}
-C {lab_pin.sym} 600 370 0 1 {name=l85 lab=QE}
-C {lab_pin.sym} 600 430 0 1 {name=l86 lab=VSSH}
-C {capa.sym} 700 400 0 0 {name=C8 value=1f}
-C {lab_pin.sym} 700 370 0 1 {name=l87 lab=QF}
-C {lab_pin.sym} 700 430 0 1 {name=l88 lab=VSSH}

@@ -56,11 +56,3 @@ C {lab_pin.sym} 420 60 0 1 {name=l23 lab=VSSH}
 C {lab_pin.sym} 420 90 0 1 {name=l24 lab=VSSL}
 T {pulls A to VSSL} 440 50 0 0 0.2 0.2 {}
 
-T {estimated wiring to the core} 580 -260 0 0 0.2 0.2 {}
-C {capa.sym} 600 -200 0 0 {name=C1 value=2f}
-C {lab_pin.sym} 600 -230 0 1 {name=l25 lab=A}
-C {lab_pin.sym} 600 -170 0 1 {name=l26 lab=VSSH}
-
-C {capa.sym} 700 -200 0 0 {name=C2 value=2f}
-C {lab_pin.sym} 700 -230 0 1 {name=l27 lab=AB}
-C {lab_pin.sym} 700 -170 0 1 {name=l28 lab=VSSH}
