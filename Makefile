@@ -4,6 +4,8 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/levelshift.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := ls_chan ls_det
 LEAVES := ls_in ls_core ls_drv ls_det
 NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/xschem/ls_chan.spice
 
@@ -21,7 +23,7 @@ corner_sf := fnsp_hot
 
 .PHONY: all netlist rtl sim test unit layout lvs pex model logic datasheet clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # XSCHEM NETLISTS
 netlist: $(NETLISTS)
@@ -51,6 +53,25 @@ sim: netlist rtl
 	@test -n "$(corner_$(CORNER))" || { echo "CORNER is one of tt ss ff fs sf"; exit 1; }
 	signoff sim $(CONFIG) bank --corner $(corner_$(CORNER)) --at vdd=$(VDDL) --at vddh=$(VDDH) --at temp=$(TEMP)
 
+# LAYOUT
+# Each script draws its cell from the kit's device generators and writes build/layout/CELL.gds.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for $*"; tail -20 build/layout/$*.log; exit 1; }
+
+lvs: layout netlist
+	signoff run signoff/ls_chan.toml --only lvs
+	signoff run signoff/ls_det.toml --only lvs
+
+# The bank with both drawn cells extracted (capacitance only), at the corner of make sim.
+pex: layout netlist rtl
+	@test -n "$(corner_$(CORNER))" || { echo "CORNER is one of tt ss ff fs sf"; exit 1; }
+	signoff extract $(CONFIG) $(DRAWN)
+	signoff sim $(CONFIG) bank --corner $(corner_$(CORNER)) --at vdd=$(VDDL) --at vddh=$(VDDH) --at temp=$(TEMP)
+
 # TESTS AND SIGN-OFF
 unit:
 	tclsh tests/all.tcl
@@ -59,7 +80,7 @@ test: netlist rtl unit
 	signoff run $(CONFIG)
 
 # NOT BUILT YET
-layout lvs pex model logic datasheet:
+model logic datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:
