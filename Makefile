@@ -76,8 +76,11 @@ pex: layout netlist rtl
 unit:
 	tclsh tests/all.tcl
 
-test: netlist rtl unit
-	signoff run $(CONFIG)
+# Every configuration in signoff/ is run, the drawn cells' own first.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/ls_*.toml)) $(CONFIG)
+
+test: netlist rtl layout unit
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # NOT BUILT YET
 model logic datasheet:
