@@ -176,7 +176,7 @@ foreach {name polarity width length drain gate source} $devices {
     set device($name) [list $polarity $width $length $drain $gate $source]
 }
 
-# Nets in more than one channel, or in a channel and on a rail, get a metal4 link at the left.
+# Nets in more than one channel or on more than one rail get a metal4 link at the left.
 set reach {}
 set entries {}
 set index 0
@@ -198,7 +198,7 @@ foreach entry $entries {
 set link_x {}
 set link_left 1.4
 dict for {net places} $reach {
-    if {[llength $places] > 1 && [lsearch -exact -not $places rail] >= 0} {
+    if {[llength $places] > 1} {
         dict set link_x $net [expr {$link_left + [dict size $link_x] * $link_pitch}]
     }
 }
@@ -438,7 +438,7 @@ dict for {net x} $link_x {
 foreach rail $rails {
     lassign $rail net - bottom top
     if {![info exists label($net)]} {
-        set label($net) [list [expr {$cell_width / 2}] [expr {($bottom + $top) / 2}] metal1]
+        set label($net) [list [expr {$cell_width / 2}] [expr {$top - 0.08}] metal1]
     }
 }
 foreach net $port_order {
