@@ -43,16 +43,17 @@ set devices {
 # channel above it. A stack lists columns of series devices, which snake up and down with
 # alternate columns. NMOS bodies are the substrate and PMOS bodies the well of the rail below.
 # MN1 to MN5 share one row and one orientation, because the trip and its mismatch rest on
-# their matching.
+# their matching. D is the high-impedance threshold node, so its tracks and link lie beside
+# quiet nets to keep VALID and S from coupling into it.
 set floorplan {
     rail  VSSH ptap
-    row   threshold {MN6 MN5 MN4 MN3 MN2 MN1} {VDDL NS4 D VALID}
+    row   threshold {MN6 MN5 MN4 MN3 MN2 MN1} {D VDDL NS4 VALID}
     rail  VSSH ptap
-    row   schmitt_n {MN8 MN7 MN9 MN10 MN11 MN12} {X D S VDDH VALIDB VALID VSSL VALIDL}
+    row   schmitt_n {MN8 MN7 MN9 MN10 MN11 MN12} {X S VALIDB VALID VSSL VALIDL VDDH D}
     rail  VDDL ntap
     row   buffer_l {MP23} {VALIDB VALIDL}
     rail  VDDH ntap
-    row   schmitt_p {MP18 MP19 MP20 MP21 MP22} {Y D S VSSH VALIDB VALID}
+    row   schmitt_p {MP18 MP19 MP20 MP21 MP22} {Y S VALIDB VALID VSSH D}
     rail  VDDH ntap
     stack bias {{MP1 MP2 MP3 MP4 MP5 MP6 MP7 MP8 MP9} {MP10 MP11 MP12 MP13 MP14 MP15 MP16 MP17}}
           {D VSSH}
