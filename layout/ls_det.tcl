@@ -60,7 +60,7 @@ set floorplan {
 }
 
 set port_order {VALID VALIDL VDDL VSSL VDDH VSSH}
-set track_ports {VALID VALIDL VSSL}   ;# carried to the right side of the cell
+set track_ports {VALID VALIDL VSSL}   ;# carried to the right side in the last channel holding them
 
 # RULES
 set scale 200             ;# internal units per um
@@ -393,6 +393,11 @@ foreach channel $channels {
 
 # TRACKS
 foreach channel $channels {
+    foreach net [dict keys [lindex $channel 4]] {
+        set home($net) [lindex $channel 0]
+    }
+}
+foreach channel $channels {
     lassign $channel row drawn tied strapped levels
     dict for {net level} $levels {
         set xs [dict get $spread $row:$net]
@@ -401,7 +406,7 @@ foreach channel $channels {
         }
         set left [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
         set right [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $left + 0.7)}]
-        if {$net in $track_ports && ![info exists label($net)]} {
+        if {$net in $track_ports && $home($net) eq $row} {
             set right $cell_width
             set label($net) [list [expr {$cell_width - 0.4}] $level metal3]
         }
