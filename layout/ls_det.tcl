@@ -1,5 +1,5 @@
 # DEVICES
-# Every device is a thick-oxide g5v0d10v5 transistor. Connections follow xschem/ls_det.tcl.
+# All thick-oxide g5v0d10v5. Columns: name, n or p, W and L in um, drain, gate, source.
 set devices {
     MP1   p  0.42  20    PS1     VSSH    VDDH
     MP2   p  0.42  20    PS2     VSSH    PS1
@@ -180,8 +180,7 @@ foreach {name polarity width length drain gate source} $devices {
     set device($name) [list $polarity $width $length $drain $gate $source]
 }
 
-# Nets in more than one channel or on more than one rail get a metal4 link at the left.
-set reach {}
+# FLOORPLAN ENTRIES
 set entries {}
 set index 0
 while {$index < [llength $floorplan]} {
@@ -190,6 +189,9 @@ while {$index < [llength $floorplan]} {
     lappend entries [lrange $floorplan $index [expr {$index + $count - 1}]]
     incr index $count
 }
+
+# Nets in more than one channel or on more than one rail get a metal4 link at the left.
+set reach {}
 foreach entry $entries {
     if {[lindex $entry 0] eq "rail"} {
         dict lappend reach [lindex $entry 1] rail
@@ -344,8 +346,7 @@ foreach rail $rails {
     paint_box metal1 0 $bottom $cell_width $top
     set inset [expr {$tap eq "ntap" ? $side + 0.4 : 0.3}]
     set diffusion [expr {$tap eq "ntap" ? "mvnsubdiff" : "mvpsubdiff"}]
-    set left $inset
-    set right [expr {$cell_width - $inset}]
+    lassign [list $inset [expr {$cell_width - $inset}]] left right
     paint_box $diffusion $left [expr {$middle - 0.205}] $right [expr {$middle + 0.205}]
     paint_box ${diffusion}cont [expr {$left + 0.13}] [expr {$middle - 0.085}] [expr {$right - 0.13}] [expr {$middle + 0.085}]
     paint_box locali [expr {$left + 0.05}] [expr {$middle - 0.085}] [expr {$right - 0.05}] [expr {$middle + 0.085}]
@@ -355,9 +356,7 @@ foreach rail $rails {
 # N-WELLS
 foreach well $wells {
     lassign $well net bottom top
-    if {$net ne ""} {
-        paint_box nwell $side $bottom [expr {$cell_width - $side}] $top
-    }
+    paint_box nwell $side $bottom [expr {$cell_width - $side}] $top
 }
 
 # DEVICE WIRING
