@@ -21,7 +21,7 @@ corner_ff := ff_hot
 corner_fs := snfp_cold
 corner_sf := fnsp_hot
 
-.PHONY: all netlist rtl sim test unit layout plots lvs pex model logic datasheet clean
+.PHONY: all netlist rtl sim split test unit layout plots lvs pex model logic datasheet clean
 
 all: netlist rtl layout
 
@@ -52,6 +52,10 @@ build/ls_seq/ls_seq.spice: rtl/ls_seq.sv flow/synth.tcl flow/verilog_to_spice.tc
 sim: netlist rtl
 	@test -n "$(corner_$(CORNER))" || { echo "CORNER is one of tt ss ff fs sf"; exit 1; }
 	signoff sim $(CONFIG) bank --corner $(corner_$(CORNER)) --at vdd=$(VDDL) --at vddh=$(VDDH) --at temp=$(TEMP)
+
+# VDDH energy of the core and the driver apart, at the five corners, outside CI
+split: netlist
+	signoff sim bench/split.toml split --schematic --samples 0 -j 2
 
 # LAYOUT
 # Each script draws its cell from the kit's device generators and writes build/layout/CELL.gds.
