@@ -43,19 +43,19 @@ C {lab_pin.sym} 500 -300 0 1 {name=l15 lab=VDDH}
 C {lab_pin.sym} 500 -270 0 1 {name=l16 lab=QP}
 T {holds Y high, minimum so MN2 wins} 440 -370 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 -150 0 0 {name=MP4 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 -150 0 0 {name=MP4 L=0.5 W=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 460 -150 0 0 {name=l17 lab=QC}
 C {lab_pin.sym} 500 -180 0 1 {name=l18 lab=QP}
 C {lab_pin.sym} 500 -150 0 1 {name=l19 lab=VDDH}
 C {lab_pin.sym} 500 -120 0 1 {name=l20 lab=Y}
-T {series cut, passes MP2 with little drop} 520 -160 0 0 0.2 0.2 {}
+T {series cut, small to lighten QC and QP} 520 -160 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -300 0 0 {name=MP3 L=0.5 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -300 0 0 {name=MP3 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -300 0 0 {name=l21 lab=Y}
 C {lab_pin.sym} 660 -330 0 1 {name=l22 lab=VDDH}
 C {lab_pin.sym} 660 -300 0 1 {name=l23 lab=VDDH}
 C {lab_pin.sym} 660 -270 0 1 {name=l24 lab=QD}
-T {with MN3, trips above mid-rail} 600 -370 0 0 0.2 0.2 {}
+T {minimum, with MN3 still trips above mid-rail} 600 -370 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -300 0 0 {name=MP5 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 780 -300 0 0 {name=l25 lab=Y}
@@ -64,24 +64,24 @@ C {lab_pin.sym} 820 -300 0 1 {name=l27 lab=VDDH}
 C {lab_pin.sym} 820 -270 0 1 {name=l28 lab=QE}
 T {resets QE, minimum} 760 -370 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 -300 0 0 {name=MP6 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 -300 0 0 {name=MP6 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 940 -300 0 0 {name=l29 lab=QE}
 C {lab_pin.sym} 980 -330 0 1 {name=l30 lab=VDDH}
 C {lab_pin.sym} 980 -300 0 1 {name=l31 lab=VDDH}
 C {lab_pin.sym} 980 -270 0 1 {name=l32 lab=QE}
-T {auxiliary diode} 940 -370 0 0 0.2 0.2 {}
+T {auxiliary diode, minimum unit} 940 -370 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 -300 0 0 {name=MP7A L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 -300 0 0 {name=MP7A L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1100 -300 0 0 {name=l33 lab=QE}
 C {lab_pin.sym} 1140 -330 0 1 {name=l34 lab=VDDH}
 C {lab_pin.sym} 1140 -300 0 1 {name=l35 lab=VDDH}
 C {lab_pin.sym} 1140 -270 0 1 {name=l36 lab=QC}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -300 0 0 {name=MP7B L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -300 0 0 {name=MP7B L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1260 -300 0 0 {name=l37 lab=QE}
 C {lab_pin.sym} 1300 -330 0 1 {name=l38 lab=VDDH}
 C {lab_pin.sym} 1300 -300 0 1 {name=l39 lab=VDDH}
 C {lab_pin.sym} 1300 -270 0 1 {name=l40 lab=QC}
-T {two units, 1:2 lift of QC} 1100 -370 0 0 0.2 0.2 {}
+T {two minimum units, 1:2 lift of QC} 1100 -370 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -150 0 0 {name=MP9 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1260 -150 0 0 {name=l41 lab=Y}
@@ -98,12 +98,12 @@ C {lab_pin.sym} 20 0 0 1 {name=l47 lab=VSSH}
 C {lab_pin.sym} 20 30 0 1 {name=l48 lab=QN}
 T {VDDL gate drive, sized at slow-N} -220 -10 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 150 0 0 {name=MN4 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 150 0 0 {name=MN4 L=0.5 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 150 0 0 {name=l49 lab=QD}
 C {lab_pin.sym} 20 120 0 1 {name=l50 lab=QN}
 C {lab_pin.sym} 20 150 0 1 {name=l51 lab=VSSH}
 C {lab_pin.sym} 20 180 0 1 {name=l52 lab=VSSH}
-T {ends the branch once Y is high} -220 140 0 0 0.2 0.2 {}
+T {ends the branch once Y is high, small to lighten QD} -220 140 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 0 0 0 {name=MN2 L=0.5 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 460 0 0 0 {name=l53 lab=QC}
@@ -126,17 +126,17 @@ C {lab_pin.sym} 980 0 0 1 {name=l63 lab=VSSH}
 C {lab_pin.sym} 980 30 0 1 {name=l64 lab=QF}
 T {VDDL gate drive, sets the lift rate} 1000 -10 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 150 0 0 {name=MN6 L=0.5 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 150 0 0 {name=MN6 L=0.5 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 940 150 0 0 {name=l65 lab=Y}
 C {lab_pin.sym} 980 120 0 1 {name=l66 lab=QF}
 C {lab_pin.sym} 980 150 0 1 {name=l67 lab=VSSH}
 C {lab_pin.sym} 980 180 0 1 {name=l68 lab=VSSH}
-T {ends the lift once Y is low} 1000 140 0 0 0.2 0.2 {}
+T {ends the lift once Y is low, small to lighten Y} 1000 140 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 0 0 0 {name=MN5 L=0.5 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 0 0 0 {name=MN5 L=0.5 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1260 0 0 0 {name=l69 lab=A}
 C {lab_pin.sym} 1300 -30 0 1 {name=l70 lab=QC}
 C {lab_pin.sym} 1300 0 0 1 {name=l71 lab=VSSH}
 C {lab_pin.sym} 1300 30 0 1 {name=l72 lab=VSSH}
-T {clears QC, overpowers MP9} 1320 -10 0 0 0.2 0.2 {}
+T {clears QC, overpowers MP9, small to lighten QC} 1320 -10 0 0 0.2 0.2 {}
 
