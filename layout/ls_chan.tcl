@@ -11,19 +11,19 @@ set sizes {
     core_MN1  nfet_g5v0d10v5  2.0   0.5   1
     core_MN2  nfet_g5v0d10v5  1.2   0.5   1
     core_MN3  nfet_g5v0d10v5  0.42  0.5   1
-    core_MN4  nfet_g5v0d10v5  1.5   0.5   1
-    core_MN5  nfet_g5v0d10v5  1.2   0.5   1
-    core_MN6  nfet_g5v0d10v5  1.2   0.5   1
+    core_MN4  nfet_g5v0d10v5  0.6   0.5   1
+    core_MN5  nfet_g5v0d10v5  0.6   0.5   1
+    core_MN6  nfet_g5v0d10v5  0.6   0.5   1
     core_MN7  nfet_g5v0d10v5  1.2   0.5   1
     core_MP1  pfet_g5v0d10v5  1.2   0.5   1
     core_MP2A pfet_g5v0d10v5  1.2   0.5   1
     core_MP2B pfet_g5v0d10v5  1.2   0.5   1
-    core_MP3  pfet_g5v0d10v5  0.6   0.5   1
-    core_MP4  pfet_g5v0d10v5  1.5   0.5   1
+    core_MP3  pfet_g5v0d10v5  0.42  0.5   1
+    core_MP4  pfet_g5v0d10v5  0.9   0.5   1
     core_MP5  pfet_g5v0d10v5  0.42  0.5   1
-    core_MP6  pfet_g5v0d10v5  0.5   0.5   1
-    core_MP7A pfet_g5v0d10v5  0.5   0.5   1
-    core_MP7B pfet_g5v0d10v5  0.5   0.5   1
+    core_MP6  pfet_g5v0d10v5  0.42  0.5   1
+    core_MP7A pfet_g5v0d10v5  0.42  0.5   1
+    core_MP7B pfet_g5v0d10v5  0.42  0.5   1
     core_MP8  pfet_g5v0d10v5  0.42  0.5   1
     core_MP9  pfet_g5v0d10v5  0.42  0.5   1
     drv_MN1   nfet_g5v0d10v5  1.2   0.5   1
