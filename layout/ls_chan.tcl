@@ -9,11 +9,11 @@ set sizes {
     in_MP2    pfet_01v8       1.5   0.15  1
     in_MP3    pfet_01v8       2.5   0.15  1
     core_MN1  nfet_g5v0d10v5  2.0   0.5   1
-    core_MN2  nfet_g5v0d10v5  1.2   0.5   1
+    core_MN2  nfet_g5v0d10v5  1.5   0.5   1
     core_MN3  nfet_g5v0d10v5  0.42  0.5   1
     core_MN4  nfet_g5v0d10v5  0.6   0.5   1
-    core_MN5  nfet_g5v0d10v5  0.6   0.5   1
-    core_MN6  nfet_g5v0d10v5  0.6   0.5   1
+    core_MN5  nfet_g5v0d10v5  1.2   0.5   1
+    core_MN6  nfet_g5v0d10v5  1.2   0.5   1
     core_MN7  nfet_g5v0d10v5  1.2   0.5   1
     core_MP1  pfet_g5v0d10v5  1.2   0.5   1
     core_MP2A pfet_g5v0d10v5  1.2   0.5   1

@@ -103,14 +103,14 @@ C {lab_pin.sym} -20 150 0 0 {name=l49 lab=QD}
 C {lab_pin.sym} 20 120 0 1 {name=l50 lab=QN}
 C {lab_pin.sym} 20 150 0 1 {name=l51 lab=VSSH}
 C {lab_pin.sym} 20 180 0 1 {name=l52 lab=VSSH}
-T {ends the branch once Y is high, small to lighten QD} -220 140 0 0 0.2 0.2 {}
+T {ends the branch once Y is high, small to cut mirror charge and QD load} -220 140 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 0 0 0 {name=MN2 L=0.5 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 0 0 0 {name=MN2 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 460 0 0 0 {name=l53 lab=QC}
 C {lab_pin.sym} 500 -30 0 1 {name=l54 lab=Y}
 C {lab_pin.sym} 500 0 0 1 {name=l55 lab=VSSH}
 C {lab_pin.sym} 500 30 0 1 {name=l56 lab=VSSH}
-T {Y pull-down, beats MP8 through MP4} 520 -10 0 0 0.2 0.2 {}
+T {Y pull-down, beats MP8 through MP4, wide for the fall} 520 -10 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 150 0 0 {name=MN3 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 150 0 0 {name=l57 lab=Y}
@@ -126,17 +126,17 @@ C {lab_pin.sym} 980 0 0 1 {name=l63 lab=VSSH}
 C {lab_pin.sym} 980 30 0 1 {name=l64 lab=QF}
 T {VDDL gate drive, sets the lift rate} 1000 -10 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 150 0 0 {name=MN6 L=0.5 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 150 0 0 {name=MN6 L=0.5 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 940 150 0 0 {name=l65 lab=Y}
 C {lab_pin.sym} 980 120 0 1 {name=l66 lab=QF}
 C {lab_pin.sym} 980 150 0 1 {name=l67 lab=VSSH}
 C {lab_pin.sym} 980 180 0 1 {name=l68 lab=VSSH}
-T {ends the lift once Y is low, small to lighten Y} 1000 140 0 0 0.2 0.2 {}
+T {ends the lift once Y is low, full width for the lift current} 1000 140 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 0 0 0 {name=MN5 L=0.5 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 0 0 0 {name=MN5 L=0.5 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1260 0 0 0 {name=l69 lab=A}
 C {lab_pin.sym} 1300 -30 0 1 {name=l70 lab=QC}
 C {lab_pin.sym} 1300 0 0 1 {name=l71 lab=VSSH}
 C {lab_pin.sym} 1300 30 0 1 {name=l72 lab=VSSH}
-T {clears QC, overpowers MP9, small to lighten QC} 1320 -10 0 0 0.2 0.2 {}
+T {clears QC, overpowers MP9} 1320 -10 0 0 0.2 0.2 {}
 
