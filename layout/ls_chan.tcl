@@ -43,65 +43,65 @@ set dummies {
 }
 
 # CONNECTIONS
-# drain gate source, as in the schematic. The source is drawn on the left of every device.
+# Left pin, gate, right pin. Netgen swaps source and drain freely, so each device is turned to
+# put the net it shares with a neighbour on that side.
 set pins {
+    in_MP1    {VDDL IN AB}
+    in_MP2    {AB EN VDDL}
+    in_MP3    {VDDL AB A}
     in_MN1    {AB IN in_STACK}
     in_MN2    {in_STACK EN VSSL}
-    in_MN3    {A AB VSSL}
-    in_MP1    {AB IN VDDL}
-    in_MP2    {AB EN VDDL}
-    in_MP3    {A AB VDDL}
-    core_MN1  {QA A QN}
-    core_MN4  {QN QD VSSH}
-    core_MN5  {QC A VSSH}
-    core_MN2  {Y QC VSSH}
-    core_MN3  {QD Y VSSH}
+    in_MN3    {VSSL AB A}
+    drv_MN3   {OUT NY VSSH}
+    drv_MN2   {VSSH REL drv_STACK}
+    drv_MN1   {drv_STACK Y NY}
     core_MN7  {QE AB QF}
     core_MN6  {QF Y VSSH}
-    drv_MN1   {NY Y drv_STACK}
-    drv_MN2   {drv_STACK REL VSSH}
-    drv_MN3   {OUT NY VSSH}
-    core_MP8  {QP QD VDDH}
-    core_MP4  {Y QC QP}
-    core_MP9  {QC Y VDDL}
-    core_MP3  {QD Y VDDH}
-    core_MP5  {QE Y VDDH}
-    drv_MP1   {NY Y VDDH}
-    drv_MP2   {NY REL VDDH}
+    core_MN5  {VSSH A QC}
+    core_MN2  {VSSH QC Y}
+    core_MN3  {VSSH Y QD}
+    core_MN4  {VSSH QD QN}
+    core_MN1  {QN A QA}
     drv_MP3   {OUT NY VDDH}
-    core_MD1  {VDDH VDDH VDDH}
-    core_MP2A {QP QA VDDH}
-    core_MP1  {QA QA VDDH}
-    core_MP2B {QP QA VDDH}
-    core_MD2  {VDDH VDDH VDDH}
+    drv_MP2   {VDDH REL NY}
+    drv_MP1   {NY Y VDDH}
+    core_MP5  {QE Y VDDH}
+    core_MP3  {VDDH Y QD}
+    core_MP9  {VDDL Y QC}
+    core_MP4  {Y QC QP}
+    core_MP8  {QP QD VDDH}
     core_MD3  {VDDH VDDH VDDH}
-    core_MP7A {QC QE VDDH}
-    core_MP6  {QE QE VDDH}
-    core_MP7B {QC QE VDDH}
+    core_MP7A {VDDH QE QC}
+    core_MP6  {VDDH QE QE}
+    core_MP7B {VDDH QE QC}
     core_MD4  {VDDH VDDH VDDH}
+    core_MD1  {VDDH VDDH VDDH}
+    core_MP2A {VDDH QA QP}
+    core_MP1  {VDDH QA QA}
+    core_MP2B {VDDH QA QP}
+    core_MD2  {VDDH VDDH VDDH}
 }
 
 # FLOORPLAN
-# Each entry is a rail, or a row of devices with gates up and its routing channel above it.
-# Channel tracks are listed nearest the row first. In the thin rows the gates rise in metal1
+# Each entry is a rail, or a row of devices with gates up and its routing channel above it. A
+# number in a row is extra space in um. Channel tracks are listed nearest the row first, and nets
+# grouped in braces share one track end to end. In the thin rows the gates rise in metal1
 # between the source and drain jumpers, so every gate track must lie beyond the tracks of its
 # own device's source and drain.
 set floorplan {
-    rail VSSH tap ptap
-    rail VSSL tap none
-    row  lv_n {in_MN1 in_MN2 in_MN3} {A in_STACK AB IN EN}
     rail VDDL tap ntap
-    row  lv_p {in_MP1 in_MP2 in_MP3} {A AB IN EN}
-    gap  2.0
+    row  lv_p {4.0 in_MP1 in_MP2 in_MP3} {A EN AB IN}
+    rail VSSL tap none
+    row  lv_n {4.0 in_MN1 in_MN2 in_MN3} {A EN AB IN}
     rail VSSH tap mvptap
-    row  hv_n {core_MN1 core_MN4 core_MN5 core_MN2 core_MN3 core_MN7 core_MN6 drv_MN1 drv_MN2 drv_MN3}
-        {QN QA A QC QD Y QF QE AB drv_STACK NY OUT REL}
+    row  hv_n {drv_MN3 drv_MN2 drv_MN1 core_MN7 core_MN6 core_MN5 core_MN2 core_MN3 core_MN4 core_MN1}
+        {{OUT Y QA} REL {NY AB QC QD} {QE A}}
     rail VDDH tap mvntap
-    row  hv_p {core_MP8 core_MP4 core_MP9 core_MP3 core_MP5 drv_MP1 drv_MP2 drv_MP3}
-        {QP Y QD QC VDDL QE NY OUT REL}
+    row  hv_p {drv_MP3 drv_MP2 drv_MP1 core_MP5 core_MP3 core_MP9 core_MP4 core_MP8}
+        {{OUT Y} {NY QE VDDL QP} {REL QD} QC}
     rail VDDH tap mvntap
-    row  hv_m {core_MD1 core_MP2A core_MP1 core_MP2B core_MD2 core_MD3 core_MP7A core_MP6 core_MP7B core_MD4}
-        {QA QP QE QC VDDH}
+    row  hv_m {core_MD3 core_MP7A core_MP6 core_MP7B core_MD4 core_MD1 core_MP2A core_MP1 core_MP2B core_MD2}
+        {{QE QA} {QC QP}}
 }
 
 # MATCHED GROUPS
@@ -127,11 +127,13 @@ set row_start 1.6
 set device_gap 0.35
 set rail_height 0.6
 set rail_to_diff 0.6
-set track_pitch 0.7
+set track_pitch 0.8
 set track_height 0.38
+set track_space 0.3
+set track_length 0.7          ;# metal3 area 0.24 um2
 set channel_margin 0.45
-set link_pitch 0.8
-set link_start 1.4
+set link_space 0.4
+set rail_link_x 0.5
 
 # HELPERS
 proc internal {value} {
@@ -175,7 +177,7 @@ proc via34 {x y} {
 }
 
 # Place one kit device with its lower left corner at (x, y) and return its pin geometry:
-# source x, drain x, gate x, diffusion bottom and top, gate pad centre y and the bounding box.
+# left and right pin x, gate x, diffusion bottom and top, gate pad centre y and the bounding box.
 proc place {name x y} {
     global device
     lassign $device($name) type width length fingers
@@ -201,8 +203,8 @@ proc place {name x y} {
     set strip 0.23
     set bottom [expr {[um $m1_bottom] + $dy}]
     return [dict create \
-        source [expr {[um $m1_left] + $dx + $strip/2}] \
-        drain [expr {[um $m1_right] + $dx - $strip/2}] \
+        left [expr {[um $m1_left] + $dx + $strip/2}] \
+        right [expr {[um $m1_right] + $dx - $strip/2}] \
         gate [expr {([um $m1_left] + [um $m1_right])/2 + $dx}] \
         bottom $bottom top [expr {$bottom + $width}] \
         pad [expr {[um $m1_top] + $dy - $strip/2}] \
@@ -249,6 +251,10 @@ while {$index < [llength $items]} {
             set top $base
             set placed {}
             foreach name $members {
+                if {[string is double -strict $name]} {
+                    set x [expr {$x + $name}]
+                    continue
+                }
                 # The outline of a device is not centred on its diffusion, so each is placed once
                 # at a trial height and then at the height that puts its diffusion on the base.
                 set trial [place $name $x 0.0]
@@ -257,17 +263,21 @@ while {$index < [llength $items]} {
                 delete
                 set pin [place $name $x $lift]
                 set geometry($name) $pin
+                lappend placed $name
                 set x [expr {[lindex [dict get $pin outline] 2] + $device_gap}]
                 set top [expr {max($top, [lindex [dict get $pin outline] 3])}]
             }
             set cell_right [expr {max($cell_right, $x - $device_gap)}]
-            set first [expr {$top + $channel_margin}]
+            set level [expr {$top + $channel_margin}]
             set track_y {}
-            foreach net $tracks {
-                lappend track_y $net [expr {$first + [llength $track_y]/2 * $track_pitch}]
+            foreach group $tracks {
+                foreach net $group {
+                    lappend track_y $net $level
+                }
+                set level [expr {$level + $track_pitch}]
             }
-            lappend rows [list $row $members $track_y [lindex $rails end 0] $rail_top]
-            set y [expr {$first + ([llength $tracks] - 1) * $track_pitch + $channel_margin}]
+            lappend rows [list $row $placed $track_y [lindex $rails end 0] $rail_top]
+            set y [expr {$level - $track_pitch + $channel_margin}]
             incr index 4
         }
     }
@@ -275,7 +285,6 @@ while {$index < [llength $items]} {
 set cell_top $y
 set cell_width [expr {$cell_right + $row_start}]
 
-# Each net found in more than one channel, or taken from a rail, gets a vertical metal4 link.
 proc rail_bounds {which} {
     global rails
     set found {}
@@ -286,27 +295,6 @@ proc rail_bounds {which} {
     }
     return $found
 }
-set link_ends {}
-foreach entry $rows {
-    foreach {net level} [lindex $entry 2] {
-        dict lappend link_ends $net $level
-    }
-}
-foreach entry $rails {
-    lassign $entry net tap bottom top
-    if {[dict exists $link_ends $net] || [llength [rail_bounds $net]] > 1} {
-        dict lappend link_ends $net [list rail [expr {($bottom + $top)/2}]]
-    }
-}
-set link_x {}
-set column 0
-dict for {net ends} $link_ends {
-    if {[llength $ends] > 1} {
-        dict set link_x $net [expr {$link_start + $column * $link_pitch}]
-        incr column
-    }
-}
-set cell_width [expr {max($cell_width, $link_start + $column * $link_pitch + 1.0)}]
 
 # RAILS AND TAPS
 foreach entry $rails {
@@ -361,41 +349,183 @@ rect nwell $edge_well [expr {[lindex $vddh_rails 0 0] - 0.25}] \
     [expr {$cell_width - $edge_well}] [expr {[lindex $hv_m 3] + 0.35}]
 
 # DEVICE WIRING
-# Sources and drains on the row's own rail drop to it in metal1. Every other pin rises to its
-# channel track: thick devices in metal2, thin devices' gates in metal1.
+# Sources and drains on the row's own rail drop to it in metal1, and a dummy is covered in
+# metal1 from its diffusion to its gate pad. Neighbours that share a net are strapped in metal1
+# and rise once. In a mirror only the middle gate rises, the others hang on the gate line.
+set risers {}
 set track_x {}
 foreach entry $rows {
     lassign $entry row members track_y rail rail_top
+    set strapped_left {}
+    set strapped_right {}
+    foreach left_name [lrange $members 0 end-1] right_name [lrange $members 1 end] {
+        set net [lindex [dict get $pins $left_name] 2]
+        if {$net eq $rail || $net ne [lindex [dict get $pins $right_name] 0]} {
+            continue
+        }
+        set left_pin $geometry($left_name)
+        set right_pin $geometry($right_name)
+        rect metal1 [expr {[dict get $left_pin right] - 0.115}] [dict get $left_pin bottom] \
+            [expr {[dict get $right_pin left] + 0.115}] \
+            [expr {min([dict get $left_pin top], [dict get $right_pin top])}]
+        lappend strapped_left $right_name
+        lappend strapped_right $left_name
+    }
+
     foreach name $members {
         set pin $geometry($name)
-        lassign [dict get $pins $name] drain_net gate_net source_net
-        foreach {terminal net} [list source $source_net drain $drain_net] {
+        lassign [dict get $pins $name] left_net gate_net right_net
+        if {$left_net eq $rail && $gate_net eq $rail && $right_net eq $rail} {
+            rect metal1 [expr {[dict get $pin left] - 0.115}] [dict get $pin bottom] \
+                [expr {[dict get $pin right] + 0.115}] [dict get $pin pad]
+        }
+        foreach {terminal net} [list left $left_net right $right_net] {
             set x [dict get $pin $terminal]
             if {$net eq $rail} {
                 rect metal1 [expr {$x - 0.115}] [expr {$rail_top - 0.1}] \
                     [expr {$x + 0.115}] [expr {[dict get $pin bottom] + 0.05}]
                 continue
             }
-            set level [dict get $track_y $net]
-            set via_y [expr {[dict get $pin top] - 0.16}]
-            via12 $x $via_y 0.26
-            rect metal2 [expr {$x - 0.1}] $via_y [expr {$x + 0.1}] $level
-            via23 $x $level
+            if {$terminal eq "left" && $name in $strapped_left} {
+                continue
+            }
+            if {![dict exists $track_y $net]} {
+                if {$terminal eq "right" && $name in $strapped_right} {
+                    continue
+                }
+                error "$net at $name has no track in $row"
+            }
+            lappend risers [list $row $net $x [expr {[dict get $pin top] - 0.16}] contact]
             dict lappend track_x $row:$net $x
         }
-        set x [dict get $pin gate]
-        set pad [dict get $pin pad]
-        set level [dict get $track_y $gate_net]
-        if {[dict get $pin thin]} {
-            rect metal1 [expr {$x - 0.1}] $pad [expr {$x + 0.1}] $level
-            via12 $x $level
-        } else {
-            via12 $x $pad
-            rect metal2 [expr {$x - 0.1}] $pad [expr {$x + 0.1}] $level
+        if {$gate_net eq $rail} {
+            continue
         }
-        via23 $x $level
-        dict lappend track_x $row:$gate_net $x
+        set line_members {}
+        if {[dict exists $gate_lines $gate_net]} {
+            set line_members [dict get $gate_lines $gate_net]
+        }
+        if {$name in $line_members && $name ne [lindex $line_members 1]} {
+            continue
+        }
+        if {![dict exists $track_y $gate_net]} {
+            error "$gate_net at $name has no track in $row"
+        }
+        set kind [expr {[dict get $pin thin] ? "thin" : "gate"}]
+        lappend risers [list $row $gate_net [dict get $pin gate] [dict get $pin pad] $kind]
+        dict lappend track_x $row:$gate_net [dict get $pin gate]
     }
+}
+
+# LINKS
+# A net on more than one channel, or on a rail, climbs in metal4 where its tracks grow least,
+# usually at one of its own pins. The longest links are placed first and the rest keep clear.
+set link_ends {}
+foreach entry $rows {
+    lassign $entry row members track_y
+    foreach {net level} $track_y {
+        dict lappend link_ends $net [list $row $level]
+    }
+}
+foreach entry $rails {
+    lassign $entry net tap bottom top
+    if {[dict exists $link_ends $net] || [llength [rail_bounds $net]] > 1} {
+        dict lappend link_ends $net [list rail [expr {($bottom + $top)/2}]]
+    }
+}
+
+proc growth {net ends x} {
+    global track_x
+    set total 0.0
+    foreach end $ends {
+        set key [lindex $end 0]:$net
+        if {[dict exists $track_x $key]} {
+            set spread [dict get $track_x $key]
+            set low [tcl::mathfunc::min {*}$spread]
+            set high [tcl::mathfunc::max {*}$spread]
+            set total [expr {$total + max(0.0, $low - $x, $x - $high)}]
+        }
+    }
+    return $total
+}
+
+set order {}
+dict for {net ends} $link_ends {
+    if {[llength $ends] > 1} {
+        set levels [lmap end $ends {lindex $end 1}]
+        lappend order [list $net [tcl::mathfunc::min {*}$levels] [tcl::mathfunc::max {*}$levels]]
+    }
+}
+set link_x {}
+set placed_links {}
+set link_pitch [expr {0.33 + $link_space}]
+foreach entry [lsort -decreasing -real -command {apply {{a b} {
+        expr {[lindex $a 2] - [lindex $a 1] < [lindex $b 2] - [lindex $b 1] ? -1 : 1}}}} $order] {
+    lassign $entry net low high
+    set ends [dict get $link_ends $net]
+    set candidates {}
+    foreach end $ends {
+        set key [lindex $end 0]:$net
+        if {[dict exists $track_x $key]} {
+            lappend candidates {*}[dict get $track_x $key]
+        }
+    }
+    if {$candidates eq {}} {
+        set candidates [list $rail_link_x]
+    }
+    set crowding {}
+    foreach other $placed_links {
+        lassign $other other_x other_low other_high
+        if {$other_low <= $high + 0.5 && $low <= $other_high + 0.5} {
+            lappend crowding $other_x
+            lappend candidates [expr {$other_x - $link_pitch}] [expr {$other_x + $link_pitch}]
+        }
+    }
+    set best {}
+    foreach x [lsort -real -unique $candidates] {
+        if {$x < $rail_link_x || $x > $cell_width - $rail_link_x} {
+            continue
+        }
+        set clear 1
+        foreach other_x $crowding {
+            if {abs($x - $other_x) < $link_pitch - 1e-6} {
+                set clear 0
+            }
+        }
+        if {!$clear} {
+            continue
+        }
+        set cost [growth $net $ends $x]
+        if {$best eq {} || $cost < [lindex $best 1] - 1e-6} {
+            set best [list $x $cost]
+        }
+    }
+    if {$best eq {}} {
+        error "no room for the link of $net"
+    }
+    lappend placed_links [list [lindex $best 0] $low $high]
+    dict set link_x $net [lindex $best 0]
+}
+
+# RISERS
+foreach riser $risers {
+    lassign $riser row net x from kind
+    set level [dict get [lindex [lsearch -index 0 -inline $rows $row] 2] $net]
+    switch $kind {
+        contact {
+            via12 $x $from 0.26
+            rect metal2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $level
+        }
+        thin {
+            rect metal1 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $level
+            via12 $x $level
+        }
+        gate {
+            via12 $x $from
+            rect metal2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $level
+        }
+    }
+    via23 $x $level
 }
 
 # Pins of one net that sit side by side share one via2, because two cuts would be too close.
@@ -419,16 +549,29 @@ foreach {net members} $gate_lines {
     rect metal1 [dict get $first gate] [expr {$pad - 0.115}] [dict get $last gate] [expr {$pad + 0.115}]
 }
 
-# TRACKS AND LINKS
+# TRACKS
+# Nets that share a track must keep metal3 spacing end to end.
 foreach entry $rows {
     lassign $entry row members track_y
+    set spans {}
     foreach {net level} $track_y {
-        set spread [dict get $track_x $row:$net]
+        set spread {}
+        if {[dict exists $track_x $row:$net]} {
+            set spread [dict get $track_x $row:$net]
+        }
         if {[dict exists $link_x $net]} {
             lappend spread [dict get $link_x $net]
         }
+        if {$spread eq {}} {
+            error "$net has a track in $row but nothing on it"
+        }
         set left [expr {[tcl::mathfunc::min {*}$spread] - 0.2}]
         set right [expr {[tcl::mathfunc::max {*}$spread] + 0.2}]
+        if {$right - $left < $track_length} {
+            set middle [expr {($left + $right)/2}]
+            set left [expr {$middle - $track_length/2}]
+            set right [expr {$middle + $track_length/2}]
+        }
         set home [expr {[dict exists $port_tracks $net] && [dict get $port_tracks $net] eq $row}]
         if {$home && $net in $full_width} {
             set left 0
@@ -438,6 +581,13 @@ foreach entry $rows {
         if {$home} {
             set label_at($net) [list [expr {($left + $right)/2}] $level metal3]
         }
+        foreach {other other_level other_left other_right} $spans {
+            if {abs($level - $other_level) < 1e-6 && $left < $other_right + $track_space && \
+                    $other_left < $right + $track_space} {
+                error "$net and $other overlap on one track in $row ([format %.2f $left] to [format %.2f $right], [format %.2f $other_left] to [format %.2f $other_right])"
+            }
+        }
+        lappend spans $net $level $left $right
     }
 }
 
@@ -475,6 +625,9 @@ foreach net $port_order {
 # OUTPUT
 box values 0 0 [internal $cell_width] [internal $cell_top]
 puts "ls_chan: [format %.2f $cell_width] x [format %.2f $cell_top] um"
+foreach net [lsort [dict keys $link_x]] {
+    puts "link $net at [format %.2f [dict get $link_x $net]]"
+}
 file mkdir build/layout
 gds write build/layout/ls_chan.gds
 quit -noprompt
