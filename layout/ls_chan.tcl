@@ -69,7 +69,7 @@ set pins {
     core_MP3  {VDDH Y QD}
     core_MP9  {VDDL Y QC}
     core_MP4  {Y QC QP}
-    core_MP8  {QP QD VDDH}
+    core_MP8  {VDDH QD QP}
     core_MD3  {VDDH VDDH VDDH}
     core_MP7A {VDDH QE QC}
     core_MP6  {VDDH QE QE}
@@ -95,10 +95,8 @@ set floorplan {
     row  lv_n {4.0 in_MN1 in_MN2 in_MN3} {A EN AB IN}
     rail VSSH tap mvptap
     row  hv_n {drv_MN3 drv_MN2 drv_MN1 core_MN7 core_MN6 core_MN5 core_MN2 core_MN3 core_MN4 core_MN1}
-        {{OUT Y QA} REL {NY AB QC QD} {QE A}}
-    rail VDDH tap mvntap
-    row  hv_p {drv_MP3 drv_MP2 drv_MP1 core_MP5 core_MP3 core_MP9 core_MP4 core_MP8}
-        {{OUT Y} {NY QE VDDL QP} {REL QD} QC}
+        {{A AB NY} {QA QC QE OUT} REL {VDDL QD} {QP Y}}
+    face hv_p {drv_MP3 drv_MP2 drv_MP1 core_MP5 core_MP9 core_MP3 core_MP4 core_MP8}
     rail VDDH tap mvntap
     row  hv_m {core_MD3 core_MP7A core_MP6 core_MP7B core_MD4 core_MD1 core_MP2A core_MP1 core_MP2B core_MD2}
         {{QE QA} {QC QP}}
@@ -116,7 +114,7 @@ set gate_lines {
 
 # PORTS ON TRACKS
 # EN and REL run across the whole cell in these channels, shared by abutted channels.
-set port_tracks {IN lv_n EN lv_p REL hv_n OUT hv_p}
+set port_tracks {IN lv_n EN lv_p REL hv_n OUT hv_n}
 set full_width {EN REL}
 set port_order {IN EN REL OUT VDDL VSSL VDDH VSSH}
 
@@ -178,12 +176,14 @@ proc via34 {x y} {
 
 # Place one kit device with its lower left corner at (x, y) and return its pin geometry:
 # left and right pin x, gate x, diffusion bottom and top, gate pad centre y and the bounding box.
-proc place {name x y} {
+# A device facing down has its gate contact below the diffusion.
+proc place {name x y {facing up}} {
     global device
     lassign $device($name) type width length fingers
+    set down [expr {$facing eq "down"}]
     box values [internal $x] [internal $y] [internal $x] [internal $y]
     magic::gencell sky130::sky130_fd_pr__$type $name w $width l $length nf $fingers m 1 \
-        guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1
+        guard 0 topc [expr {!$down}] botc $down viasrc 100 viadrn 100 viagate 100 full_metal 1
     set outline [instance list abutment $name]
 
     # The generator centres its own outline, so the pins are found from its metal1.
@@ -201,13 +201,20 @@ proc place {name x y} {
     set dx [um [expr {[lindex $outline 0] - [lindex $local 0]}]]
     set dy [um [expr {[lindex $outline 1] - [lindex $local 1]}]]
     set strip 0.23
-    set bottom [expr {[um $m1_bottom] + $dy}]
+    if {$down} {
+        set top [expr {[um $m1_top] + $dy}]
+        set bottom [expr {$top - $width}]
+        set pad [expr {[um $m1_bottom] + $dy + $strip/2}]
+    } else {
+        set bottom [expr {[um $m1_bottom] + $dy}]
+        set top [expr {$bottom + $width}]
+        set pad [expr {[um $m1_top] + $dy - $strip/2}]
+    }
     return [dict create \
         left [expr {[um $m1_left] + $dx + $strip/2}] \
         right [expr {[um $m1_right] + $dx - $strip/2}] \
         gate [expr {([um $m1_left] + [um $m1_right])/2 + $dx}] \
-        bottom $bottom top [expr {$bottom + $width}] \
-        pad [expr {[um $m1_top] + $dy - $strip/2}] \
+        bottom $bottom top $top pad $pad facing $facing \
         outline [lmap value $outline {um $value}] \
         thin [string match *01v8 $type]]
 }
@@ -243,31 +250,73 @@ while {$index < [llength $items]} {
             set y [expr {$y + [lindex $items $index+1]}]
             incr index 2
         }
-        row {
-            lassign [lrange $items $index+1 $index+3] row members tracks
-            set rail_top [lindex $rails end 3]
-            set base [expr {$rail_top + $rail_to_diff}]
+        row - face {
+            if {$kind eq "row"} {
+                lassign [lrange $items $index+1 $index+3] row members tracks
+                set facing up
+                set channel $row
+                set rail [lindex $rails end 0]
+                incr index 4
+            } else {
+                lassign [lrange $items $index+1 $index+2] row members
+                set facing down
+                lassign [lindex $rows end] channel - track_y
+                set rail [lindex $items $index+4]
+                incr index 3
+            }
+
+            # The outline of a device is not centred on its diffusion, so each is placed once at
+            # a trial height to measure it.
+            set widest 0.0
+            set reach 0.0
+            foreach name $members {
+                if {[string is double -strict $name]} {
+                    continue
+                }
+                set trial($name) [place $name 0.0 0.0 $facing]
+                select cell $name
+                delete
+                set widest [expr {max($widest, [lindex $device($name) 1])}]
+                set reach [expr {max($reach, [dict get $trial($name) bottom] - \
+                    [lindex [dict get $trial($name) outline] 1])}]
+            }
+
+            # Diffusions line up on the channel side, so the risers of small devices stay short
+            # and the longer drops to the rail are in metal1 on the rail net.
+            if {$facing eq "up"} {
+                set rail_edge [lindex $rails end 3]
+                set edge [expr {$rail_edge + $rail_to_diff + $widest}]
+            } else {
+                set edge [expr {$y + $reach}]
+                set rail_edge [expr {$edge + $widest + $rail_to_diff}]
+            }
+
             set x $row_start
-            set top $base
+            set top $edge
             set placed {}
             foreach name $members {
                 if {[string is double -strict $name]} {
                     set x [expr {$x + $name}]
                     continue
                 }
-                # The outline of a device is not centred on its diffusion, so each is placed once
-                # at a trial height and then at the height that puts its diffusion on the base.
-                set trial [place $name $x 0.0]
-                set lift [expr {$base - [dict get $trial bottom]}]
-                select cell $name
-                delete
-                set pin [place $name $x $lift]
+                if {$facing eq "up"} {
+                    set lift [expr {$edge - [dict get $trial($name) top]}]
+                } else {
+                    set lift [expr {$edge - [dict get $trial($name) bottom]}]
+                }
+                set pin [place $name $x $lift $facing]
                 set geometry($name) $pin
                 lappend placed $name
                 set x [expr {[lindex [dict get $pin outline] 2] + $device_gap}]
                 set top [expr {max($top, [lindex [dict get $pin outline] 3])}]
             }
             set cell_right [expr {max($cell_right, $x - $device_gap)}]
+
+            if {$facing eq "down"} {
+                lappend rows [list $row $placed $track_y $rail $rail_edge $facing $channel]
+                set y [expr {$rail_edge - 0.2}]
+                continue
+            }
             set level [expr {$top + $channel_margin}]
             set track_y {}
             foreach group $tracks {
@@ -276,9 +325,8 @@ while {$index < [llength $items]} {
                 }
                 set level [expr {$level + $track_pitch}]
             }
-            lappend rows [list $row $placed $track_y [lindex $rails end 0] $rail_top]
+            lappend rows [list $row $placed $track_y $rail $rail_edge $facing $channel]
             set y [expr {$level - $track_pitch + $channel_margin}]
-            incr index 4
         }
     }
 }
@@ -343,9 +391,9 @@ set vddl_rail [lindex [rail_bounds VDDL] 0]
 set lv_p [row_outline lv_p]
 rect nwell $edge_well [expr {[lindex $vddl_rail 0] - 0.1}] \
     [expr {$cell_width - $edge_well}] [expr {[lindex $lv_p 3] + 0.2}]
-set vddh_rails [rail_bounds VDDH]
+set hv_p [row_outline hv_p]
 set hv_m [row_outline hv_m]
-rect nwell $edge_well [expr {[lindex $vddh_rails 0 0] - 0.25}] \
+rect nwell $edge_well [lindex $hv_p 1] \
     [expr {$cell_width - $edge_well}] [expr {[lindex $hv_m 3] + 0.35}]
 
 # DEVICE WIRING
@@ -355,7 +403,7 @@ rect nwell $edge_well [expr {[lindex $vddh_rails 0 0] - 0.25}] \
 set risers {}
 set track_x {}
 foreach entry $rows {
-    lassign $entry row members track_y rail rail_top
+    lassign $entry row members track_y rail rail_edge facing channel
     set strapped_left {}
     set strapped_right {}
     foreach left_name [lrange $members 0 end-1] right_name [lrange $members 1 end] {
@@ -365,7 +413,8 @@ foreach entry $rows {
         }
         set left_pin $geometry($left_name)
         set right_pin $geometry($right_name)
-        rect metal1 [expr {[dict get $left_pin right] - 0.115}] [dict get $left_pin bottom] \
+        rect metal1 [expr {[dict get $left_pin right] - 0.115}] \
+            [expr {max([dict get $left_pin bottom], [dict get $right_pin bottom])}] \
             [expr {[dict get $right_pin left] + 0.115}] \
             [expr {min([dict get $left_pin top], [dict get $right_pin top])}]
         lappend strapped_left $right_name
@@ -374,16 +423,26 @@ foreach entry $rows {
 
     foreach name $members {
         set pin $geometry($name)
+        if {$facing eq "up"} {
+            set near [expr {[dict get $pin top] - 0.16}]
+            set far [dict get $pin bottom]
+            set drop [expr {$rail_edge - 0.1}]
+            set drop_end [expr {$far + 0.05}]
+        } else {
+            set near [expr {[dict get $pin bottom] + 0.16}]
+            set far [dict get $pin top]
+            set drop [expr {$rail_edge + 0.1}]
+            set drop_end [expr {$far - 0.05}]
+        }
         lassign [dict get $pins $name] left_net gate_net right_net
         if {$left_net eq $rail && $gate_net eq $rail && $right_net eq $rail} {
-            rect metal1 [expr {[dict get $pin left] - 0.115}] [dict get $pin bottom] \
+            rect metal1 [expr {[dict get $pin left] - 0.115}] $far \
                 [expr {[dict get $pin right] + 0.115}] [dict get $pin pad]
         }
         foreach {terminal net} [list left $left_net right $right_net] {
             set x [dict get $pin $terminal]
             if {$net eq $rail} {
-                rect metal1 [expr {$x - 0.115}] [expr {$rail_top - 0.1}] \
-                    [expr {$x + 0.115}] [expr {[dict get $pin bottom] + 0.05}]
+                rect metal1 [expr {$x - 0.115}] $drop [expr {$x + 0.115}] $drop_end
                 continue
             }
             if {$terminal eq "left" && $name in $strapped_left} {
@@ -395,8 +454,8 @@ foreach entry $rows {
                 }
                 error "$net at $name has no track in $row"
             }
-            lappend risers [list $row $net $x [expr {[dict get $pin top] - 0.16}] contact]
-            dict lappend track_x $row:$net $x
+            lappend risers [list $channel $net $x $near contact $row]
+            dict lappend track_x $channel:$net $x
         }
         if {$gate_net eq $rail} {
             continue
@@ -412,8 +471,8 @@ foreach entry $rows {
             error "$gate_net at $name has no track in $row"
         }
         set kind [expr {[dict get $pin thin] ? "thin" : "gate"}]
-        lappend risers [list $row $gate_net [dict get $pin gate] [dict get $pin pad] $kind]
-        dict lappend track_x $row:$gate_net [dict get $pin gate]
+        lappend risers [list $channel $gate_net [dict get $pin gate] [dict get $pin pad] $kind $row]
+        dict lappend track_x $channel:$gate_net [dict get $pin gate]
     }
 }
 
@@ -422,7 +481,10 @@ foreach entry $rows {
 # usually at one of its own pins. The longest links are placed first and the rest keep clear.
 set link_ends {}
 foreach entry $rows {
-    lassign $entry row members track_y
+    lassign $entry row members track_y - - facing
+    if {$facing eq "down"} {
+        continue
+    }
     foreach {net level} $track_y {
         dict lappend link_ends $net [list $row $level]
     }
@@ -508,6 +570,23 @@ foreach entry [lsort -decreasing -real -command {apply {{a b} {
 }
 
 # RISERS
+# Risers from the two rows of one channel pass each other in metal2 and must keep apart.
+foreach riser $risers {
+    lassign $riser channel net x from kind row
+    set level [dict get [lindex [lsearch -index 0 -inline $rows $channel] 2] $net]
+    foreach other $risers {
+        lassign $other other_channel other_net other_x other_from - other_row
+        if {$other_channel ne $channel || $other_row eq $row || $other_net eq $net || \
+                abs($other_x - $x) >= 0.45} {
+            continue
+        }
+        set other_level [dict get [lindex [lsearch -index 0 -inline $rows $channel] 2] $other_net]
+        if {min($from, $level) < max($other_from, $other_level) + 0.4 && \
+                min($other_from, $other_level) < max($from, $level) + 0.4} {
+            error "risers of $net ($row) and $other_net ($other_row) cross at [format %.2f $x]"
+        }
+    }
+}
 foreach riser $risers {
     lassign $riser row net x from kind
     set level [dict get [lindex [lsearch -index 0 -inline $rows $row] 2] $net]
@@ -552,7 +631,10 @@ foreach {net members} $gate_lines {
 # TRACKS
 # Nets that share a track must keep metal3 spacing end to end.
 foreach entry $rows {
-    lassign $entry row members track_y
+    lassign $entry row members track_y - - facing
+    if {$facing eq "down"} {
+        continue
+    }
     set spans {}
     foreach {net level} $track_y {
         set spread {}
