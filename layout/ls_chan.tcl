@@ -55,21 +55,21 @@ set pins {
     drv_MN3   {OUT NY VSSH}
     drv_MN2   {VSSH REL drv_STACK}
     drv_MN1   {drv_STACK Y NY}
-    core_MN7  {QE AB QF}
-    core_MN6  {QF Y VSSH}
-    core_MN5  {VSSH A QC}
-    core_MN2  {VSSH QC Y}
     core_MN3  {VSSH Y QD}
-    core_MN4  {VSSH QD QN}
-    core_MN1  {QN A QA}
+    core_MN6  {VSSH Y QF}
+    core_MN7  {QF AB QE}
+    core_MN2  {Y QC VSSH}
+    core_MN5  {VSSH A QC}
+    core_MN1  {QA A QN}
+    core_MN4  {QN QD VSSH}
     drv_MP3   {OUT NY VDDH}
     drv_MP2   {VDDH REL NY}
     drv_MP1   {NY Y VDDH}
-    core_MP5  {QE Y VDDH}
+    core_MP5  {VDDH Y QE}
     core_MP3  {VDDH Y QD}
     core_MP9  {VDDL Y QC}
     core_MP4  {Y QC QP}
-    core_MP8  {VDDH QD QP}
+    core_MP8  {QP QD VDDH}
     core_MD3  {VDDH VDDH VDDH}
     core_MP7A {VDDH QE QC}
     core_MP6  {VDDH QE QE}
@@ -90,16 +90,16 @@ set pins {
 # own device's source and drain.
 set floorplan {
     rail VDDL tap ntap
-    row  lv_p {4.0 in_MP1 in_MP2 in_MP3} {A EN AB IN}
+    row  lv_p {8.4 in_MP1 in_MP2 in_MP3} {A EN AB IN}
     rail VSSL tap none
-    row  lv_n {4.0 in_MN1 in_MN2 in_MN3} {A EN AB IN}
+    row  lv_n {8.4 in_MN1 in_MN2 in_MN3} {A EN AB IN}
     rail VSSH tap mvptap
-    row  hv_n {drv_MN3 drv_MN2 drv_MN1 core_MN7 core_MN6 core_MN5 core_MN2 core_MN3 core_MN4 core_MN1}
-        {{A AB NY} {QA QC QE OUT} REL {VDDL QD} {QP Y}}
-    face hv_p {drv_MP3 drv_MP2 drv_MP1 core_MP5 core_MP9 core_MP3 core_MP4 core_MP8}
+    row  hv_n {drv_MN3 drv_MN2 drv_MN1 core_MN3 core_MN6 core_MN7 core_MN2 core_MN5 core_MN1 core_MN4}
+        {{NY QE QA} {OUT REL AB QC} {Y A} QD {VDDL QP}}
+    face hv_p {drv_MP3 drv_MP2 drv_MP1 core_MP5 core_MP3 core_MP9 core_MP4 core_MP8}
     rail VDDH tap mvntap
     row  hv_m {core_MD3 core_MP7A core_MP6 core_MP7B core_MD4 core_MD1 core_MP2A core_MP1 core_MP2B core_MD2}
-        {{QE QA} {QC QP}}
+        {{QE QA} {QC QP} REL}
 }
 
 # MATCHED GROUPS
@@ -112,10 +112,23 @@ set gate_lines {
     QE {core_MP7A core_MP6 core_MP7B}
 }
 
+# SHARED GATES
+# Neighbours on one gate net share a metal1 line at pad height in the same way, so that Y and A
+# rise once in each row instead of once at every gate.
+set shared_gates {
+    {drv_MN1 core_MN3 core_MN6}
+    {core_MN5 core_MN1}
+    {drv_MP1 core_MP5 core_MP3 core_MP9}
+}
+set lines [concat [dict values $gate_lines] $shared_gates]
+
 # PORTS ON TRACKS
 # EN and REL run across the whole cell in these channels, shared by abutted channels.
-set port_tracks {IN lv_n EN lv_p REL hv_n OUT hv_n}
+set port_tracks {IN lv_n EN lv_p REL hv_m OUT hv_n}
 set full_width {EN REL}
+
+# A and AB climb at their own core gates, which keeps their tracks clear of Y and QC.
+set link_at {A 13.58 AB 9.29 QC 11.66}
 set port_order {IN EN REL OUT VDDL VSSL VDDH VSSH}
 
 # RULES
@@ -461,8 +474,10 @@ foreach entry $rows {
             continue
         }
         set line_members {}
-        if {[dict exists $gate_lines $gate_net]} {
-            set line_members [dict get $gate_lines $gate_net]
+        foreach line $lines {
+            if {$name in $line} {
+                set line_members $line
+            }
         }
         if {$name in $line_members && $name ne [lindex $line_members 1]} {
             continue
@@ -543,6 +558,9 @@ foreach entry [lsort -decreasing -real -command {apply {{a b} {
             lappend candidates [expr {$other_x - $link_pitch}] [expr {$other_x + $link_pitch}]
         }
     }
+    if {[dict exists $link_at $net]} {
+        set candidates [list [dict get $link_at $net]]
+    }
     set best {}
     foreach x [lsort -real -unique $candidates] {
         if {$x < $rail_link_x || $x > $cell_width - $rail_link_x} {
@@ -620,8 +638,13 @@ dict for {key spread} $track_x {
     }
 }
 
-# Shared gate lines of the mirrors
-foreach {net members} $gate_lines {
+# Gate lines
+foreach members $lines {
+    foreach name $members {
+        if {[lindex [dict get $pins $name] 1] ne [lindex [dict get $pins [lindex $members 0]] 1]} {
+            error "$name is on a gate line of another net"
+        }
+    }
     set first $geometry([lindex $members 0])
     set last $geometry([lindex $members end])
     set pad [dict get $first pad]
