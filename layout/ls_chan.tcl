@@ -95,7 +95,7 @@ set floorplan {
     row  lv_n {8.4 in_MN1 in_MN2 in_MN3} {A EN AB IN}
     rail VSSH tap mvptap
     row  hv_n {drv_MN3 drv_MN2 drv_MN1 core_MN3 core_MN6 core_MN7 core_MN2 core_MN5 core_MN1 core_MN4}
-        {{NY QE QA} {OUT REL AB QC} {Y A} QD {VDDL QP}}
+        {{NY AB QA} QC {Y A} {REL QE VDDL QP} {OUT QD}}
     face hv_p {drv_MP3 drv_MP2 drv_MP1 core_MP5 core_MP3 core_MP9 core_MP4 core_MP8}
     rail VDDH tap mvntap
     row  hv_m {core_MD3 core_MP7A core_MP6 core_MP7B core_MD4 core_MD1 core_MP2A core_MP1 core_MP2B core_MD2}
@@ -108,16 +108,17 @@ set floorplan {
 # MP6 against MP7A and MP7B: the same 1:2 ratio sets the current that lifts QC on a falling
 # edge, so they are drawn the same way.
 set gate_lines {
-    QA {core_MP2A core_MP1 core_MP2B}
-    QE {core_MP7A core_MP6 core_MP7B}
+    QA {core_MP1 core_MP2A core_MP2B}
+    QE {core_MP6 core_MP7A core_MP7B}
 }
 
 # SHARED GATES
 # Neighbours on one gate net share a metal1 line at pad height in the same way, so that Y and A
-# rise once in each row instead of once at every gate.
+# rise once in each row instead of once at every gate. The first device of each line carries the
+# riser, and for Y it is one whose source and drain do not rise beside it.
 set shared_gates {
-    {drv_MN1 core_MN3 core_MN6}
-    {core_MN5 core_MN1}
+    {core_MN6 drv_MN1 core_MN3}
+    {core_MN1 core_MN5}
     {drv_MP1 core_MP5 core_MP3 core_MP9}
 }
 set lines [concat [dict values $gate_lines] $shared_gates]
@@ -412,7 +413,7 @@ rect nwell $edge_well [lindex $hv_p 1] \
 # DEVICE WIRING
 # Sources and drains on the row's own rail drop to it in metal1, and a dummy is covered in
 # metal1 from its diffusion to its gate pad. Neighbours that share a net are strapped in metal1
-# and rise once. In a mirror only the middle gate rises, the others hang on the gate line.
+# and rise once. On a gate line only the first device rises, the others hang on the line.
 set risers {}
 set track_x {}
 foreach entry $rows {
@@ -479,7 +480,7 @@ foreach entry $rows {
                 set line_members $line
             }
         }
-        if {$name in $line_members && $name ne [lindex $line_members 1]} {
+        if {$name in $line_members && $name ne [lindex $line_members 0]} {
             continue
         }
         if {![dict exists $track_y $gate_net]} {
@@ -645,10 +646,17 @@ foreach members $lines {
             error "$name is on a gate line of another net"
         }
     }
-    set first $geometry([lindex $members 0])
-    set last $geometry([lindex $members end])
-    set pad [dict get $first pad]
-    rect metal1 [dict get $first gate] [expr {$pad - 0.115}] [dict get $last gate] [expr {$pad + 0.115}]
+    foreach entry $rows {
+        set devices [lsearch -all -inline -not -regexp [lindex $entry 1] {^[0-9.]+$}]
+        set found [lsort -integer [lmap name $members {lsearch $devices $name}]]
+        if {[lindex $found 0] >= 0 && [lindex $found end] - [lindex $found 0] != [llength $members] - 1} {
+            error "gate line of [lindex $members 0] passes over another device"
+        }
+    }
+    set gates [lmap name $members {dict get $geometry($name) gate}]
+    set pad [dict get $geometry([lindex $members 0]) pad]
+    rect metal1 [tcl::mathfunc::min {*}$gates] [expr {$pad - 0.115}] \
+        [tcl::mathfunc::max {*}$gates] [expr {$pad + 0.115}]
 }
 
 # TRACKS
