@@ -83,11 +83,13 @@ set pins {
 }
 
 # FLOORPLAN
-# Each entry is a rail, or a row of devices with gates up and its routing channel above it. A
-# number in a row is extra space in um. Channel tracks are listed nearest the row first, and nets
-# grouped in braces share one track end to end. In the thin rows the gates rise in metal1
-# between the source and drain jumpers, so every gate track must lie beyond the tracks of its
-# own device's source and drain.
+# Each entry is a rail, a row, a channel or a gap in um. A row has its gates up and its routing
+# channel above it. A face row is turned over with its gates down into the channel below it, so
+# the thick NMOS and PMOS share one channel and the mirrors have one of their own. A number in a
+# row is extra space in um. Tracks are listed from the bottom of the channel up, and nets grouped
+# in braces share one track end to end. In the thin rows the gates rise in metal1 between the
+# source and drain jumpers, so every gate track must lie beyond the tracks of its own device's
+# source and drain.
 set floorplan {
     rail VDDL tap ntap
     row  lv_p {8.4 in_MP1 in_MP2 in_MP3} {A EN AB IN}
@@ -98,8 +100,10 @@ set floorplan {
         {{NY AB QA} QC {Y A} {REL QE VDDL QP} {OUT QD}}
     face hv_p {drv_MP3 drv_MP2 drv_MP1 core_MP5 core_MP3 core_MP9 core_MP4 core_MP8}
     rail VDDH tap mvntap
-    row  hv_m {core_MD3 core_MP7A core_MP6 core_MP7B core_MD4 core_MD1 core_MP2A core_MP1 core_MP2B core_MD2}
-        {{QE QA} {QC QP} REL}
+    channel mirror {REL {QE QA} {QC QP}}
+    face hv_m {core_MD3 core_MP7A core_MP6 core_MP7B core_MD4 core_MD1 core_MP2A core_MP1 core_MP2B core_MD2}
+    rail VDDH tap mvntap
+    gap 0.4
 }
 
 # MATCHED GROUPS
@@ -125,10 +129,11 @@ set lines [concat [dict values $gate_lines] $shared_gates]
 
 # PORTS ON TRACKS
 # EN and REL run across the whole cell in these channels, shared by abutted channels.
-set port_tracks {IN lv_n EN lv_p REL hv_m OUT hv_n}
+set port_tracks {IN lv_n EN lv_p REL mirror OUT hv_n}
 set full_width {EN REL}
 
-# A and AB climb at their own core gates, which keeps their tracks clear of Y and QC.
+# A, AB and QC climb at these pins, which keeps their tracks clear of Y's. The thin rows are
+# pushed right to meet A and AB there.
 set link_at {A 13.58 AB 9.29 QC 11.66}
 set port_order {IN EN REL OUT VDDL VSSL VDDH VSSH}
 
@@ -263,6 +268,20 @@ while {$index < [llength $items]} {
         gap {
             set y [expr {$y + [lindex $items $index+1]}]
             incr index 2
+        }
+        channel {
+            lassign [lrange $items $index+1 $index+2] row tracks
+            set level [expr {$y + $channel_margin}]
+            set track_y {}
+            foreach group $tracks {
+                foreach net $group {
+                    lappend track_y $net $level
+                }
+                set level [expr {$level + $track_pitch}]
+            }
+            lappend rows [list $row {} $track_y {} {} up $row]
+            set y [expr {$level - $track_pitch + $channel_margin}]
+            incr index 3
         }
         row - face {
             if {$kind eq "row"} {
@@ -406,9 +425,8 @@ set lv_p [row_outline lv_p]
 rect nwell $edge_well [expr {[lindex $vddl_rail 0] - 0.1}] \
     [expr {$cell_width - $edge_well}] [expr {[lindex $lv_p 3] + 0.2}]
 set hv_p [row_outline hv_p]
-set hv_m [row_outline hv_m]
 rect nwell $edge_well [lindex $hv_p 1] \
-    [expr {$cell_width - $edge_well}] [expr {[lindex $hv_m 3] + 0.35}]
+    [expr {$cell_width - $edge_well}] [expr {[lindex [rail_bounds VDDH] end 1] + 0.25}]
 
 # DEVICE WIRING
 # Sources and drains on the row's own rail drop to it in metal1, and a dummy is covered in
