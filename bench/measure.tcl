@@ -240,6 +240,15 @@ proc measure::current {waves window} {
     return [expr {[average [column $waves time] [column $waves i(vsense)] $from $to] * 1e6}]
 }
 
+# Largest magnitude of the sense source's current over the whole run, in uA.
+proc measure::peak_current {waves} {
+    set peak 0.0
+    foreach value [column $waves i(vsense)] {
+        set peak [expr {max($peak, abs($value))}]
+    }
+    return [expr {$peak * 1e6}]
+}
+
 # The output rail nearest each output at from: 0 or vddh.
 proc measure::rails {waves vddh from} {
     set times [column $waves time]
@@ -453,6 +462,7 @@ proc measure::main {arguments} {
             puts "hyst_v = [format %.6g [expr {$rising - $falling}]]"
             puts "ibias_ua = [format %.6g [current $waves [window $options absent]]]"
             puts "ibias_ua = [format %.6g [current $waves [window $options present]]]"
+            puts "ipeak_ua = [format %.6g [peak_current $waves]]"
         }
         brownout {
             puts "t_release_ns = [format %.6g [release $waves $vddh]]"

@@ -73,6 +73,18 @@ test bias-windows {bias with VDDL absent and present} -body {
     list [near [measure::current [case det] {0.1e-3 0.9e-3}] 0.001 1e-9] [near [measure::current [case det] {8.2e-3 8.8e-3}] 0.3 1e-9]
 } -result {1 1}
 
+test peak-positive {the largest current, a single point of 51.4 uA} -body {
+    near [measure::peak_current [case det_peak]] 51.4
+} -result 1
+
+test peak-negative {a current out of VDDH counts by its size} -body {
+    near [measure::peak_current [case det_peak_negative]] 51.4
+} -result 1
+
+test peak-no-current {a waveform without the sense current fails} -body {
+    measure::peak_current [case det_no_current]
+} -returnCodes error -match glob -result {*no vector i(vsense)*}
+
 # BOUNCE
 test excursion-worst {the deepest dip of any output} -body {
     near [measure::excursion [case bounce] 5.0 0.5e-9 5e-9] 3.0
@@ -165,7 +177,19 @@ test command-chan-held {an output held low counts its errors and gives no delay 
 
 test command-det {the detector's figures as signoff reads them} -body {
     run_measure det --file [file join $here cases measure_det.txt] --vdd 1.8 --vddh 5.0 --absent 0.1e-3,0.9e-3 --present 8.2e-3,8.8e-3
-} -result [list 0 "vtrip_v = 1.2\nvtrip_fall_v = 1.14\nhyst_v = 0.06\nibias_ua = 0.001\nibias_ua = 0.3"]
+} -result [list 0 "vtrip_v = 1.2\nvtrip_fall_v = 1.14\nhyst_v = 0.06\nibias_ua = 0.001\nibias_ua = 0.3\nipeak_ua = 0.3"]
+
+test command-det-peak {the peak current as signoff reads it} -body {
+    lindex [split [lindex [run_measure det --file [file join $here cases measure_det_peak.txt] --vdd 1.8 --vddh 5.0 --absent 0.1e-3,0.9e-3 --present 8.2e-3,8.8e-3] 1] \n] end
+} -result {ipeak_ua = 51.4}
+
+test command-det-no-current {a detector waveform without the sense current is a failure} -body {
+    lindex [run_measure det --file [file join $here cases measure_det_no_current.txt] --vdd 1.8 --vddh 5.0 --absent 0.1e-3,0.9e-3 --present 8.2e-3,8.8e-3] 0
+} -result 1
+
+test command-det-garbled {a current that is no number is a failure} -body {
+    run_measure det --file [file join $here cases measure_det_garbled.txt] --vdd 1.8 --vddh 5.0 --absent 0.1e-3,0.9e-3 --present 8.2e-3,8.8e-3
+} -match glob -result {1 *'51.4u', which is no number*}
 
 test command-idle {currents over their windows and the nodes at each window's start} -body {
     run_measure idle --file [file join $here cases measure_idle.txt] --vdd 1.8 --vddh 5.0 --pd 0,0.5e-6 --high 1e-6,1.5e-6 --low 2e-6,2.5e-6
