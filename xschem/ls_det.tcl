@@ -85,12 +85,14 @@ mos n MN6 500 -680 0.42 1 NS4 VALID VSSH VSSH "shorts MN5 while VALID is high" -
 # STARVED SUPPLIES
 # Every VDDH path of the inverter and the buffers runs through NT or NB, because D crosses the
 # inverter's window over a millisecond on a slow VDDL and a half-on inverter there draws tens of uA.
-mos p MP24 1000 -1340 0.42 20 T1 VSSH VDDH VDDH "three of L 20 um, 1.37 uA at tt, 2.24 uA at snfp_cold" -440
-mos p MP25 1000 -1260 0.42 20 T2 VSSH T1 VDDH "limit the inverter's crowbar" -440
+mos p MP24 1000 -1340 0.42 20 T1 VSSH VDDH VDDH "limit the inverter's crowbar" -440
+mos p MP25 1000 -1260 0.42 20 T2 VSSH T1 VDDH "three of L 20 um, 1.37 uA at tt, 2.24 uA at snfp_cold" -440
 mos p MP26 1000 -1180 0.42 20 NT VSSH T2 VDDH
-mos p MP27 1700 -1340 0.42 20 B1 VSSH VDDH VDDH "own supply, so the buffers can't starve the inverter" -440
-mos p MP28 1700 -1260 0.42 20 B2 VSSH B1 VDDH
-mos p MP29 1700 -1180 0.42 20 NB VSSH B2 VDDH
+mos p MP27 1700 -1500 0.42 20 B1 VSSH VDDH VDDH "own supply, so the buffers can't starve the inverter" -440
+mos p MP28 1700 -1420 0.42 20 B2 VSSH B1 VDDH "five of L 20 um, 0.82 uA at tt, 1.34 uA at snfp_cold" -440
+mos p MP29 1700 -1340 0.42 20 B3 VSSH B2 VDDH
+mos p MP30 1700 -1260 0.42 20 B4 VSSH B3 VDDH
+mos p MP31 1700 -1180 0.42 20 NB VSSH B4 VDDH
 
 # INVERTER
 mos p MP18 1000 -1100 0.42 1 Y D NT VDDH
