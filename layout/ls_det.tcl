@@ -26,19 +26,22 @@ set devices {
     MN6   n  0.42  1     NS4     VALID   VSSH
     MP18  p  0.42  1     Y       D       NT
     MP19  p  0.42  1     S       D       Y
-    MP20  p  0.42  20    VSSH    S       Y
-    MN7   n  0.42  1     S       D       X
-    MN8   n  0.42  1     X       D       VSSH
-    MN9   n  0.42  20    NT      S       X
-    MP21  p  1     0.5   VALIDB  S       VDDH
+    MN7   n  0.42  14    S       D       X
+    MN8   n  0.42  14    X       D       VSSH
+    MP21  p  1     0.5   VALIDB  S       NB
     MN10  n  0.42  0.5   VALIDB  S       VSSH
-    MP22  p  1     0.5   VALID   VALIDB  VDDH
+    MP22  p  1     0.5   VALID   VALIDB  NB
     MN11  n  0.42  0.5   VALID   VALIDB  VSSH
     MP23  p  1     0.5   VALIDL  VALIDB  VDDL
     MN12  n  0.42  0.5   VALIDL  VALIDB  VSSL
-    MP24  p  0.42  20    NT1     VSSH    VDDH
-    MP25  p  0.42  20    NT2     VSSH    NT1
-    MP26  p  0.42  20    NT      VSSH    NT2
+    MP24  p  0.42  20    T1      VSSH    VDDH
+    MP25  p  0.42  20    T2      VSSH    T1
+    MP26  p  0.42  20    NT      VSSH    T2
+    MP27  p  0.42  20    B1      VSSH    VDDH
+    MP28  p  0.42  20    B2      VSSH    B1
+    MP29  p  0.42  20    B3      VSSH    B2
+    MP30  p  0.42  20    B4      VSSH    B3
+    MP31  p  0.42  20    NB      VSSH    B4
 }
 
 # FLOORPLAN
@@ -52,14 +55,14 @@ set floorplan {
     rail  VSSH ptap
     row   threshold {MN6 MN5 MN4 MN3 MN2 MN1} {D VDDL NS4 VALID}
     rail  VSSH ptap
-    row   schmitt_n {MN8 MN7 MN9 MN10 MN11 MN12} {X S NT VALIDB VALID VALIDL VSSL D}
+    row   schmitt_n {MN8 MN7 MN10 MN11 MN12} {X S VALIDB VALID VALIDL VSSL D}
     rail  VDDL ntap
     row   buffer_l {MP23} {VALIDB VALIDL}
     rail  VDDH ntap
-    row   schmitt_p {MP18 MP19 MP20 MP21 MP22} {Y S NT VALIDB VALID VSSH D}
+    row   schmitt_p {MP18 MP19 MP21 MP22} {Y S NT NB VALIDB VALID D}
     rail  VDDH ntap
     stack bias {{MP1 MP2 MP3 MP4 MP5 MP6 MP7 MP8 MP9} {MP10 MP11 MP12 MP13 MP14 MP15 MP16 MP17}
-          {MP24 MP25 MP26}} {D VSSH NT}
+          {MP24 MP25 MP26} {MP27 MP28 MP29 MP30 MP31}} {D VSSH NT NB}
 }
 
 set port_order {VALID VALIDL VDDL VSSL VDDH VSSH}
