@@ -66,7 +66,7 @@ set floorplan {
 }
 
 set port_order {VALID VALIDL VDDL VSSL VDDH VSSH}
-set track_ports {VALID VALIDL VSSL}   ;# carried to the right side in the last channel holding them
+set track_ports {VALID VALIDL VSSL}   ;# labelled on the last channel's track that holds them
 
 # RULES
 set scale 200             ;# internal units per um
@@ -412,8 +412,7 @@ foreach channel $channels {
         set left [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
         set right [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $left + 0.7)}]
         if {$net in $track_ports && $home($net) eq $row} {
-            set right $cell_width
-            set label($net) [list [expr {$cell_width - 0.4}] $level metal3]
+            set label($net) [list [expr {$right - 0.2}] $level metal3]
         }
         paint_box metal3 $left [expr {$level - 0.19}] $right [expr {$level + 0.19}]
     }
