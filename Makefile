@@ -49,9 +49,10 @@ build/ls_seq/ls_seq.spice: rtl/ls_seq.sv flow/synth.tcl flow/verilog_to_spice.tc
 	tclsh flow/verilog_to_spice.tcl build/ls_seq/ls_seq.v $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
 
 # SIMULATION
+# The bank on the schematics of the drawn cells; make pex runs it on their extraction.
 sim: netlist rtl
 	@test -n "$(corner_$(CORNER))" || { echo "CORNER is one of tt ss ff fs sf"; exit 1; }
-	signoff sim $(CONFIG) bank --corner $(corner_$(CORNER)) --at vdd=$(VDDL) --at vddh=$(VDDH) --at temp=$(TEMP)
+	signoff sim $(CONFIG) bank --schematic --corner $(corner_$(CORNER)) --at vdd=$(VDDL) --at vddh=$(VDDH) --at temp=$(TEMP)
 
 # VDDH energy of the core and the driver apart, at the five corners, outside CI
 split: netlist

@@ -238,6 +238,19 @@ proc place {name x y {facing up}} {
         thin [string match *01v8 $type]]
 }
 
+# Heights of a channel's tracks from its first, one group of nets a track, and the channel's top
+proc track_levels {level tracks} {
+    global track_pitch channel_margin
+    set track_y {}
+    foreach group $tracks {
+        foreach net $group {
+            lappend track_y $net $level
+        }
+        set level [expr {$level + $track_pitch}]
+    }
+    return [list $track_y [expr {$level - $track_pitch + $channel_margin}]]
+}
+
 # DRAWING
 load ls_chan
 snap internal
@@ -271,16 +284,8 @@ while {$index < [llength $items]} {
         }
         channel {
             lassign [lrange $items $index+1 $index+2] row tracks
-            set level [expr {$y + $channel_margin}]
-            set track_y {}
-            foreach group $tracks {
-                foreach net $group {
-                    lappend track_y $net $level
-                }
-                set level [expr {$level + $track_pitch}]
-            }
+            lassign [track_levels [expr {$y + $channel_margin}] $tracks] track_y y
             lappend rows [list $row {} $track_y {} {} up $row]
-            set y [expr {$level - $track_pitch + $channel_margin}]
             incr index 3
         }
         row - face {
@@ -350,16 +355,8 @@ while {$index < [llength $items]} {
                 set y [expr {$rail_edge - 0.2}]
                 continue
             }
-            set level [expr {$top + $channel_margin}]
-            set track_y {}
-            foreach group $tracks {
-                foreach net $group {
-                    lappend track_y $net $level
-                }
-                set level [expr {$level + $track_pitch}]
-            }
+            lassign [track_levels [expr {$top + $channel_margin}] $tracks] track_y y
             lappend rows [list $row $placed $track_y $rail $rail_edge $facing $channel]
-            set y [expr {$level - $track_pitch + $channel_margin}]
         }
     }
 }
