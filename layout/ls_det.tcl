@@ -30,10 +30,11 @@ set devices {
     MN8   n  0.42  14    X       D       VSSH
     MP21  p  1     0.5   VALIDB  S       NB
     MN10  n  0.42  0.5   VALIDB  S       VSSH
-    MP22  p  1     0.5   VALID   VALIDB  NB
-    MN11  n  0.42  0.5   VALID   VALIDB  VSSH
-    MP23  p  1     0.5   VALIDL  VALIDB  VDDL
+    MP22  p  1     0.5   VALID   VALIDB  NR
+    MN11  n  0.42  8     VALID   VALIDB  VSSH
+    MP23  p  1     0.5   YL      VALIDB  VDDL
     MN12  n  0.42  0.5   VALIDL  VALIDB  VSSL
+    MN13  n  0.42  0.5   VALIDL  VALID   YL
     MP24  p  0.42  20    T1      VSSH    VDDH
     MP25  p  0.42  20    T2      VSSH    T1
     MP26  p  0.42  20    NT      VSSH    T2
@@ -42,6 +43,12 @@ set devices {
     MP29  p  0.42  20    B3      VSSH    B2
     MP30  p  0.42  20    B4      VSSH    B3
     MP31  p  0.42  20    NB      VSSH    B4
+    MP32  p  0.42  20    R1      VSSH    VDDH
+    MP33  p  0.42  20    R2      VSSH    R1
+    MP34  p  0.42  20    R3      VSSH    R2
+    MP35  p  0.42  20    R4      VSSH    R3
+    MP36  p  0.42  20    NR      VSSH    R4
+    MN14  n  2.55  20    VSSH    NR      VSSH
 }
 
 # FLOORPLAN
@@ -50,19 +57,20 @@ set devices {
 # alternate columns. NMOS bodies are the substrate and PMOS bodies the well of the rail below.
 # MN1 to MN5 share one row and one orientation, because the trip and its mismatch rest on
 # their matching. D is the high-impedance threshold node, so its tracks and link lie beside
-# quiet nets to keep VALID and S from coupling into it.
+# quiet nets to keep VALID and S from coupling into it. MN14, the gate capacitor on NR, ends the
+# threshold row, where its source and drain sit on the VSSH rail.
 set floorplan {
     rail  VSSH ptap
-    row   threshold {MN6 MN5 MN4 MN3 MN2 MN1} {D VDDL NS4 VALID}
+    row   threshold {MN6 MN5 MN4 MN3 MN2 MN1 MN14} {D VDDL NS4 VALID NR}
     rail  VSSH ptap
-    row   schmitt_n {MN8 MN7 MN10 MN11 MN12} {X S VALIDB VALID VALIDL VSSL D}
+    row   schmitt_n {MN8 MN7 MN10 MN11 MN12 MN13} {X S VALIDB VALID VALIDL YL VSSL D}
     rail  VDDL ntap
-    row   buffer_l {MP23} {VALIDB VALIDL}
+    row   buffer_l {MP23} {VALIDB YL}
     rail  VDDH ntap
-    row   schmitt_p {MP18 MP19 MP21 MP22} {Y S NT NB VALIDB VALID D}
+    row   schmitt_p {MP18 MP19 MP21 MP22} {Y S NT NB NR VALIDB VALID D}
     rail  VDDH ntap
     stack bias {{MP1 MP2 MP3 MP4 MP5 MP6 MP7 MP8 MP9} {MP10 MP11 MP12 MP13 MP14 MP15 MP16 MP17}
-          {MP24 MP25 MP26} {MP27 MP28 MP29 MP30 MP31}} {D VSSH NT NB}
+          {MP24 MP25 MP26} {MP27 MP28 MP29 MP30 MP31} {MP32 MP33 MP34 MP35 MP36}} {D VSSH NT NB NR}
 }
 
 set port_order {VALID VALIDL VDDL VSSL VDDH VSSH}
