@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed by hand calculation from the kit's model files before any circuit was
-drawn, and a second reading of the plan and the specification added two cases (S1 and S2). Each
+drawn, and a second reading of the plan and the specification added two cases (S1 and S2). A
+review of the first cut, measured with ``signoff sim`` on the landed netlists, added C1 to C3. Each
 finding below is closed by a change to the plan or the circuit, and each names the bench and
 figure, or the CI row, that covers it. Rows are those of ``signoff/levelshift.toml`` and the
 locked limits it includes.
@@ -47,8 +48,9 @@ locked limits it includes.
        extracted bounce benches can't move VSSL.
      - serious
      - VSSH alone taps the substrate. ls_in's NMOS bodies are on VSSH.
-     - Schematic: the bounce bench moves VSSL apart from VSSH. Layout and LVS of ls_chan are
-       not built yet and are listed in ``signoff/pending``.
+     - The bounce bench moves VSSL apart from VSSH on the extracted channel. LVS of
+       ``signoff/ls_chan.toml`` keeps the two apart, and its planted fault
+       ``tests/faults/vssl_substrate_tap.patch`` (a substrate tap on the VSSL rail) fails LVS.
    * - R6
      - QC low was held only at VDDL - Vt and Y high only by MP2 at the edge of conduction, so
        the idle state rested on leakage.
@@ -95,3 +97,29 @@ locked limits it includes.
        corner.
      - det.vtrip_fall_v (detector_fall, mean - 3 sigma at least 0.9 V at every corner) and
        det.hyst_v (detector_hysteresis).
+   * - C1
+     - On the det bench at tt the detector drew 51 uA from VDDH at VDDL 1.174 V, and more than
+       5 uA for about 0.4 ms at each crossing of the 20 ms ramp, because the Schmitt's inputs sat
+       half on while D crossed its window. A VDDL that lingers there draws this continuously.
+     - serious
+     - The inverter and the buffers take VDDH through two starved supplies of long PMOS in
+       series (about 1.4 and 0.8 uA at tt), and the inverter's NMOS are long so that it still
+       switches near D = 2 V. The Schmitt's feedback pair went, because the hysteresis comes from
+       MN6.
+     - det.ipeak_ua (project row detector_peak_current, at most 5 uA at every corner), with
+       det.vtrip_v, det.vtrip_fall_v and det.hyst_v over 30 samples.
+   * - C2
+     - With the core and the driver on separate VDDH probes, the core took 1.61 pJ a cycle at
+       ff_hot against the plan's 1.3 pJ, most of it current that flows while an edge is in
+       flight.
+     - minor
+     - MP4, MN4, MP3 and the units of the MP6 mirror made smaller, MN2 wider. The core takes
+       1.10 pJ at ff_hot on the schematic.
+     - ``make split`` (outside CI), recorded per corner in ``doc/design_notes.md``, and
+       chan.e_cycle_pj (energy) and the delay rows on the extracted channel.
+   * - C3
+     - The bank bench stopped CLK after 24 cycles, so the function rows never saw the
+       sequencer switching beside the channels.
+     - minor
+     - CLK runs through the whole address pattern.
+     - bank.errors (function_tt and function) at every corner.

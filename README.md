@@ -19,41 +19,57 @@ VDDL ramp and until 16 clock cycles after the wake.
 
 Every block is transistors on the kit's models: the leaf cells are xschem schematics, `ls_chan`
 and `ls_bank` are hand-written SPICE, and the sequencer is SystemVerilog synthesised to
-sky130_fd_sc_hd and simulated on the kit's cell netlists.
+sky130_fd_sc_hd and simulated on the kit's cell netlists. The channel (`ls_chan`, from IN to OUT)
+and the detector (`ls_det`) are drawn by short Magic scripts from the kit's device generators,
+and every bench simulates their extracted netlists (capacitance only).
+
+| ls_chan, 20.75 x 32.28 um | ls_det, 118.5 x 47.6 um |
+|---|---|
+| ![ls_chan](layout/ls_chan.png) | ![ls_det](layout/ls_det.png) |
 
 ## Results
 
-Every figure below is from the schematic, because no layout is drawn yet, so rows that the
-specification judges extracted are shown here on the schematic and are not signed off. All come
-from one `signoff run signoff/levelshift.toml` in `.ci/run` on a clean clone of commit 4116913
-(later commits change only documents). A band is mean - 3 sigma to mean + 3 sigma over 30
+All figures come from one `.ci/run` on a clean clone of commit 7f632e8 (later commits change
+only documents), which ended SIGNOFF PASS for `signoff/ls_chan.toml` and `signoff/ls_det.toml`
+and SIGNOFF OPEN for `signoff/levelshift.toml`, open only on the rows in `signoff/pending`. The
+channel and the detector are simulated from their extracted layouts (capacitance only) in every
+bench. The benches of the whole bank (idle, bounce, ramp, bank and brownout) also hold the
+sequencer, whose standard cells come from the kit's netlists, and signoff marks their figures
+schematic for that reason (the "bank" column). A band is mean - 3 sigma to mean + 3 sigma over 30
 mismatch samples. Project rows are our own, in `signoff/levelshift.toml`.
 
-| Row | Limit | tt | ss_hot | ff_hot | snfp_cold | fnsp_hot |
-|---|---|---|---|---|---|---|
-| tpd_rise, ns, band at VDDL 1.62 V | at most 3.0 | 0.801 to 0.828 | 1.018 to 1.051 | 0.798 to 0.822 | 0.716 to 0.747 | 0.903 to 0.928 |
-| tpd_fall, ns, band at VDDL 1.62 V | at most 3.0 | 1.037 to 1.074 | 1.296 to 1.346 | 0.975 to 1.006 | 0.973 to 1.019 | 1.112 to 1.147 |
-| energy, pJ a cycle | at most 6 | 4.18 | 3.34 | 5.17 | 4.98 | 3.47 |
-| pd_current, uA | at most 1 | | | 0.321 | | |
-| quiescent, uA, inputs high / low | at most 2 | 0.251 / 0.306 | | | | |
-| bounce_excursion, V | at most 0.25 | 0.8e-6 | 1.2e-6 | 1.9e-6 | 0.7e-6 | 2.9e-6 |
-| bounce_false | 0 | 0 | 0 | 0 | 0 | 0 |
-| ramp_hold, V | at most 0.5 | 0.1e-6 | 16e-6 | 21e-6 | 0.1e-6 | 19e-6 |
-| wake, us | at most 2 | 0.877 | 0.877 | 0.877 | 0.877 | 0.877 |
-| function_tt, wrong bits | 0 | 0 | | | | |
-| function, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| detector_trip, V, band | 0.9 to 1.5 | 1.171 to 1.179 | 1.079 to 1.087 | 1.147 to 1.155 | 1.332 to 1.341 | 1.010 to 1.018 |
-| detector_bias, uA, VDDL absent / present | at most 0.5 | 0.00005 / 0.240 | 0.00007 / 0.145 | 0.0005 / 0.276 | 0.00005 / 0.396 | 0.0009 / 0.156 |
-| model_delay | at most 15 % | not built | | | | |
-| logic_bench | 0 | not built | | | | |
-| flow_violations | 0 | not built | | | | |
-| setup_slack, hold_slack | at least 0 | not built | | | | |
-| vddl_1v2 (stretch), wrong levels at VDDL 1.2 V | 0 | 0 | | | | |
-| dcd (stretch), ns | at most 0.5 | 0.231 | 0.284 | 0.177 | 0.263 | 0.200 |
-| brownout_wake (project), ns | at least 800 | 885 | 864 | 863 | 879 | 880 |
-| detector_fall (project), V, band | 0.9 to 1.5 | 1.112 to 1.117 | 1.019 to 1.024 | 1.081 to 1.086 | 1.267 to 1.271 | 0.958 to 0.963 |
-| detector_hysteresis (project), V | 0.05 to 0.07 | 0.061 | 0.061 | 0.067 | 0.067 | 0.054 |
-| core_settled (project), V | at most 0.05 | 29e-6 | 44e-6 | 47e-6 | 43e-6 | 31e-6 |
+| Row | Limit | Netlist | tt | ss_hot | ff_hot | snfp_cold | fnsp_hot |
+|---|---|---|---|---|---|---|---|
+| tpd_rise, ns, band at VDDL 1.62 V | at most 3.0 | extracted | 1.147 to 1.193 | 1.454 to 1.513 | 1.131 to 1.172 | 1.052 to 1.107 | 1.263 to 1.303 |
+| tpd_fall, ns, band at VDDL 1.62 V | at most 3.0 | extracted | 1.389 to 1.457 | 1.731 to 1.823 | 1.295 to 1.351 | 1.324 to 1.405 | 1.469 to 1.532 |
+| energy, pJ a cycle | at most 6 | extracted | 4.78 | 3.81 | 5.93 | 5.74 | 3.94 |
+| pd_current, uA | at most 1 | bank | | | 0.320 | | |
+| quiescent, uA, inputs high / low | at most 2 | bank | 0.251 / 0.338 | | | | |
+| bounce_excursion, V | at most 0.25 | bank | 5.7e-6 | 7.4e-6 | 7.4e-6 | 4.7e-6 | 8.8e-6 |
+| bounce_false | 0 | bank | 0 | 0 | 0 | 0 | 0 |
+| ramp_hold, V | at most 0.5 | bank | 0.01e-6 | 8.2e-6 | 15e-6 | 0.01e-6 | 8.5e-6 |
+| wake, us | at most 2 | bank | 0.877 | 0.878 | 0.877 | 0.877 | 0.877 |
+| function_tt, wrong bits | 0 | bank | 0 | | | | |
+| function, wrong bits | 0 | bank | 0 | 0 | 0 | 0 | 0 |
+| detector_trip, V, band | 0.9 to 1.5 | extracted | 1.171 to 1.176 | 1.079 to 1.085 | 1.145 to 1.151 | 1.333 to 1.339 | 1.010 to 1.015 |
+| detector_bias, uA, VDDL absent / present | at most 0.5 | extracted | 0.00003 / 0.239 | 0.00005 / 0.145 | 0.0005 / 0.275 | 0.00002 / 0.395 | 0.0009 / 0.155 |
+| model_delay | at most 15 % | | not built | | | | |
+| logic_bench | 0 | | not built | | | | |
+| flow_violations | 0 | | not built | | | | |
+| setup_slack, hold_slack | at least 0 | | not built | | | | |
+| vddl_1v2 (stretch), wrong levels at VDDL 1.2 V | 0 | extracted | 0 | | | | |
+| dcd (stretch), ns | at most 0.5 | extracted | 0.237 | 0.297 | 0.165 | 0.288 | 0.189 |
+| brownout_wake (project), ns | at least 800 | bank | 895 | 918 | 881 | 879 | 885 |
+| detector_fall (project), V, band | 0.9 to 1.5 | extracted | 1.111 to 1.115 | 1.018 to 1.022 | 1.078 to 1.087 | 1.267 to 1.271 | 0.956 to 0.960 |
+| detector_hysteresis (project), V | 0.05 to 0.07 | extracted | 0.060 | 0.062 | 0.064 | 0.067 | 0.055 |
+| detector_peak_current (project), uA | at most 5 | extracted | 1.60 | 1.27 | 2.97 | 2.88 | 1.61 |
+| core_settled (project), V | at most 0.05 | bank | 37e-6 | 56e-6 | 59e-6 | 55e-6 | 34e-6 |
+
+The energy row holds with only 1 % to spare at ff_hot; `doc/design_notes.md` says where the
+drawn channel's wiring takes it. The configurations of the drawn cells judge one row each on
+their own extraction, beside DRC and LVS: tpd_fall of one channel (1.307, 1.776 and 1.175 ns at
+tt, ss_hot and ff_hot, nominal) and the detector's trip (1.174, 1.082 and 1.148 V). The channel
+is 665 um2 with 84 fF of wiring, the detector 5601 um2 with 658 fF, most of it on its rails.
 
 The corners are those of the locked limits: tt (1.8 V, 5.0 V, 27 C), ss_hot (1.62 V, 4.5 V,
 85 C), ff_hot (1.98 V, 5.5 V, 85 C), snfp_cold (kit corner "fs", 1.62 V, 5.5 V, -40 C) and
@@ -69,12 +85,13 @@ on known waveforms.
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
 | chan | one ls_chan, REL from an ls_det, 50 MHz input | tpd_rise_ns, tpd_fall_ns, e_cycle_pj, dcd_ns, errors |
-| det | ls_det alone, VDDL ramped up and down over 20 ms each way | vtrip_v, vtrip_fall_v, hyst_v, ibias_ua (absent and present) |
+| det | ls_det alone, VDDL ramped up and down over 20 ms each way | vtrip_v, vtrip_fall_v, hyst_v, ibias_ua (absent and present), ipeak_ua |
 | idle | the bank in power-down, then at rest with every input high and then low | ipd_ua, iq_ua (both states), core_rail_v |
 | bounce | the bank after the wake, 300 mV steps with 0.5 ns edges on VDDL and VSSL, alone, together and apart | excursion_v, false_edges |
 | ramp | the bank, VDDL from 0 V in 10 us with PD and inputs high, then PD released | vout_max_v, t_follow_us |
 | bank | the bank, wake, then 100 cycles of a 50 MHz address pattern (`bench/pattern.inc`) | errors |
 | brownout | the bank running with PD low, VDDL down to 0 V and back in 10 us | t_release_ns |
+| split (`bench/split.toml`, outside CI) | the chan stimulus with the core and the driver on their own VDDH probes | core and driver energy, core charge per edge |
 
 ## Set-up
 
@@ -83,39 +100,48 @@ make sim
 make test
 ```
 
-`make sim` runs the bank bench at the typical corner on transistors. `make test` builds every
-netlist from source, runs the unit tests of the project's own measurements and scripts, and then
-runs `signoff run signoff/levelshift.toml`. Both take the kit from `$PDK_ROOT` (default
-`/opt/pdk`). `.ci/run` does the same as `make test` on a clean clone and prints
-`signoff/pending`.
+`make sim` runs the bank bench at the typical corner on the schematics, and `make pex` on the
+extracted layouts. `make test` builds every netlist and both layouts from source, runs the unit
+tests of the project's own measurements and scripts, and then runs `signoff run` on
+`signoff/ls_chan.toml`, `signoff/ls_det.toml` and `signoff/levelshift.toml`. All take the kit
+from `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` does the same as `make test` on a clean clone
+and prints `signoff/pending`. It took 548 s on eight cores for commit 7f632e8.
 
 ## Make targets
 
 | Target | What it does |
 |---|---|
-| `make netlist` | xschem netlists of the four leaf cells into `build/xschem/` |
+| `make netlist` | xschem netlists of the four leaf cells, and the channel's schematic, into `build/xschem/` |
 | `make rtl` | Yosys maps `rtl/ls_seq.sv` to sky130_fd_sc_hd and `flow/verilog_to_spice.tcl` writes it as a SPICE subcircuit into `build/ls_seq/` |
-| `make sim CORNER=tt VDDL=1.8 VDDH=5.0 TEMP=27` | the bank bench at one corner on transistors (CORNER is tt, ss, ff, sf or fs, mapped onto the locked corner with that model set) |
+| `make layout` | Magic runs `layout/ls_chan.tcl` and `layout/ls_det.tcl` into `build/layout/` |
+| `make lvs` | netgen matches each drawn layout to its schematic (`signoff run --only lvs` on each drawn cell) |
+| `make sim CORNER=tt VDDL=1.8 VDDH=5.0 TEMP=27` | the bank bench at one corner on the schematics (CORNER is tt, ss, ff, sf or fs, mapped onto the locked corner with that model set) |
+| `make pex` | extracts both drawn cells and runs the bank bench on them at the corner that `make sim` takes |
+| `make split` | the core's and the driver's VDDH energy apart at the five corners, on the schematic (outside CI) |
+| `make plots` | the layout pictures in `layout/`, from `layout/plot.py` |
 | `make unit` | the tests under `tests/` |
-| `make test` | all of the above, then sign-off |
-| `make layout`, `lvs`, `pex`, `model`, `logic`, `datasheet` | not built yet, and they fail with a message saying so |
+| `make test` | all of the above that CI needs, then sign-off of every configuration in `signoff/` |
+| `make model`, `logic`, `datasheet` | not built yet, and they fail with a message saying so |
 
 ## Tools
 
-ngspice 45, xschem, Yosys, Tcl 8.6 (tclsh and tcltest), GNU make and the SKY130 PDK under
-`$PDK_ROOT` are needed, and so is `signoff`, the sign-off command of this machine. Its last line
-is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is listed in `signoff/pending`, which is where this first cut stands.
+ngspice 45, xschem, Magic, Netgen, KLayout (through the sign-off), Yosys, Tcl 8.6 (tclsh and
+tcltest), Python with the klayout module (`$PYTHON_EXE`, for the plots only), GNU make and the
+SKY130 PDK under `$PDK_ROOT` are needed, and so is `signoff`, the sign-off command of this
+machine. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`, which is where the project stands while
+the model, the logic bench and the sequencer's flow are still to be built.
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
-| xschem | leaf schematics |
+| xschem | leaf schematics, and `ls_det.tcl`, which writes the detector's |
+| layout | the Magic scripts of the drawn cells, their pictures and `plot.py` |
 | spice | ls_chan and ls_bank |
 | rtl | ls_seq |
 | bench | ngspice decks, the address pattern and its generator, and `measure.tcl` |
 | flow | the synthesis script and the netlist writer |
-| signoff | the configuration, the locked limits copy and the pending list |
+| signoff | the configurations (the bank, and one for each drawn cell), the locked limits copy and the pending list |
 | tests | unit tests, their cases and the planted fault patches |
 | doc | design review table and design notes |

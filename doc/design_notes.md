@@ -1,8 +1,10 @@
 # Design notes
 
 These notes keep each design failure met while building the bank, with its cause and fix, and
-the runs that stand behind the current sizes. Every figure here is from the schematic (no layout
-is drawn yet), simulated by `signoff sim` or `signoff run` on the kit's models.
+the runs that stand behind the current sizes. Each figure says whether it comes from the
+schematic or from the extracted layout, and which `signoff sim` or `signoff run` made it. Those
+in the sections on the channel, the detector and the idle state of the core come from the
+schematic, before the cells were drawn, unless they say otherwise.
 
 ## Shifter channel
 
@@ -29,6 +31,43 @@ is drawn yet), simulated by `signoff sim` or `signoff run` on the kit's models.
   corners at VDDL 1.62 V to be slowest. The fall delay is set by MN2 and stage 2 at VDDH 4.5 V,
   so ss_hot is worst (1.35 ns mean + 3 sigma). Mismatch sigma is only 5 to 8 ps.
 
+## Core energy split
+
+`make split` runs `bench/split.sp`, a copy of the chan stimulus in which the core and the driver
+take VDDH through probes of their own (schematic, no samples, `signoff sim bench/split.toml split
+--schematic --samples 0`). A cycle is one rising and one falling edge.
+
+| Corner | Core, pJ | Core charge, rise / fall, fC | Driver and load, pJ | Core before the repair, pJ |
+|---|---|---|---|---|
+| tt | 0.853 | 89.1 / 81.4 | 2.869 | 1.026 |
+| ss_hot | 0.667 | 77.6 / 70.5 | 2.319 | 0.800 |
+| ff_hot | 1.097 | 103.6 / 95.9 | 3.493 | 1.319 |
+| snfp_cold | 0.962 | 91.8 / 83.2 | 3.507 | 1.147 |
+| fnsp_hot | 0.741 | 88.1 / 76.6 | 2.316 | 0.905 |
+
+The review's 1.61 pJ at ff_hot was taken with the schematic's estimated wire loads, which left
+with commit 05acf7b; without them the landed core took 1.32 pJ. A copy of the deck with a zero-volt
+probe on every source and well showed where the charge goes at ff_hot:
+
+- On the rise, the mirror diode MP1 conducts through MN1 and MN4 until MN4 cuts it (57 fC), and
+  MP2A and MP2B charge QP (67 fC), part of which MP4 passes on into Y.
+- On the fall, MP8 does not fight MN2, because MN5 has cleared QC first. The charge is the
+  auxiliary branch (MP5 to MP7, 73 fC), which lifts QC to 4.1 to 4.4 V before MP9 returns it to
+  VDDL, and QD's recharge through MP3 (28 fC, mostly MN4's gate).
+
+We made three attempts, judged by the core's energy at ff_hot and the worst delay (mean + 3
+sigma over 30 samples, schematic).
+
+| Attempt | Change (W in um) | Core, pJ | Worst delay, ns | Verdict |
+|---|---|---|---|---|
+| 1 | MP4 1.2, MN4 0.6, MN6 0.6 | 1.070 | 1.193 | narrow MN6 slowed the drawn channel's fall to 3.0 ns |
+| 2 | MP4 0.9, MN4 0.6, MN5 and MN6 0.6, MP3 0.42, MP6 and MP7 units 0.42 | 0.985 | 1.146 | drawn fall 2.98 ns, rejected |
+| 3 | as 2, but MN5 and MN6 back at 1.2 and MN2 at 1.5 | 1.097 | 1.121 | kept |
+
+The narrower MN4 and MP3 cut QD's load and the mirror's conduction, and the smaller MP6 and MP7
+units cut the lift. MN5 and MN6 stay wide, because against the drawn channel's QC and Y wiring a
+narrower pair slowed the lift more than it saved.
+
 ## Detector
 
 - **Hysteresis too large.** With the Schmitt's feedback at L 4 um it added about 40 mV of its
@@ -49,11 +88,100 @@ is drawn yet), simulated by `signoff sim` or `signoff run` on the kit's models.
   3 wrong levels. MN1 to MN4 went to L 11.2 um and MN5 to L 4.0 um. The rising trip is now 1.01 to
   1.34 V over the corners (mean -/+ 3 sigma), the falling trip at least 0.958 V, the hysteresis
   54 to 67 mV, and the channel shifts from 1.2 V at tt with no error.
-- **Current burst at each trip (open).** On a 20 ms ramp the drain node crosses the Schmitt's
-  conducting range slowly, and the Schmitt and buffers draw 45 to 85 uA peaks from VDDH for about
-  1 ms, 3 to 8 nC a trip. Longer Schmitt inputs (L 4 um) cut this by 3 to 5 times but raise the
-  hysteresis to 58 to 75 mV, over the 70 mV the falling-trip margin allows. No row measures it;
-  it is kept here until the Schmitt is reworked.
+- **Current burst at each trip.** On a 20 ms ramp the drain node D crosses the inverter's
+  conducting range slowly, and the Schmitt and the buffers drew 51 uA peaks from VDDH at tt (90 uA
+  at ff_hot), more than 5 uA for about 0.4 ms a trip. Longer Schmitt inputs cut this only three to
+  five times and raised the hysteresis over 70 mV. The fix limits the supply instead. The inverter
+  takes VDDH through MP24 to MP26 (node NT, 1.37 uA at tt, 2.24 uA at snfp_cold) and the buffers
+  through MP27 to MP31 (node NB, 0.82 and 1.34 uA), all W 0.42 um and L 20 um with their gates
+  on VSSH. The worst case of both supplies and the bias is about 4.0 uA, under the 5 uA of the
+  project row `detector_peak_current`. The attempts that failed on the way:
+  - Starving the Schmitt alone moved the crowbar into the first buffer, which then drew its own
+    51 uA while S sagged with NT to 3.1 V.
+  - One starved supply for the Schmitt and the buffers held the peak to 2.5 uA but moved the
+    Schmitt's switching point from D = 2 V to about 1 V, raised the trips by up to 7 mV, and let
+    VALID crawl up with the sagging supply (brownout_wake fell from 885 to 852 ns). The buffers got
+    their own supply NB, and MN7 and MN8 went from L 1 um to L 14 um, which puts the switching
+    point back at D = 2.00 V at tt.
+  - NB through three devices let the snfp_cold samples reach 3.9 uA, so the sum of both supplies
+    and the bias came to 4.9 uA. Five devices bring it to 4.0 uA.
+  - A 5 by 6 um MOS capacitor on NB, meant to speed VALID, made its rise slower (274 ns), because
+    the buffers' crowbar drained it before the edge.
+  - The Schmitt's feedback pair (MP20, MN9) changed the hysteresis by less than 0.3 mV once the
+    inverter was starved, so it was removed. The hysteresis comes from MN6 alone.
+
+  The figures below are from the schematic with 30 samples (`signoff sim
+  signoff/levelshift.toml det`), before the reservoir described next:
+
+  | Corner | Peak before, uA | Peak after, uA (samples) | Hysteresis, mV |
+  |---|---|---|---|
+  | tt | 51.4 | 1.75 (1.62 to 1.86) | 59.9 |
+  | ss_hot | 18.0 | 1.05 (0.96 to 1.11) | 60.9 |
+  | ff_hot | 89.7 | 2.19 (2.18 to 2.31) | 63.7 |
+  | snfp_cold | 62.3 | 2.55 (2.19 to 3.09) | 66.5 |
+  | fnsp_hot | 26.8 | 1.17 (1.16 to 1.22) | 53.1 |
+
+- **VALID rose too slowly for the wake row.** With every VDDH path starved, VALID rose from NB at
+  0.8 uA, and on the extracted bank the project row brownout_wake fell to 762.5 to 831.2 ns (at
+  least 800 ns). A probed rerun of the ss_hot deck showed why. While S crawled up from NT, the
+  first buffer (MP21, MN10) conducted through and drained NB from 4.48 to 1.56 V, so after VALIDB
+  fell VALID could only follow NB's refill. VALIDL, which starts the sequencer's count, rose with
+  VALIDB about 100 ns before VALID passed VDDH/2. A 5 uA peak allows no fast pull-up from VDDH, so
+  VALID is now charged from a reservoir. MP22 runs from its own node NR, refilled by five more long
+  PMOS (MP32 to MP36) and held by a gate capacitor MN14 (W 2.55 um, L 20 um). MN11 went to L 8 um,
+  because with a short MN11 the second buffer's crowbar still drained NR at ff_hot before VALID
+  moved. MN13, gated by VALID, now sits in VALIDL's pull-up, so VALIDL can rise only once VALID has
+  passed about VDDL/2 plus an NMOS threshold. On the extracted netlists brownout_wake is 879.3 to
+  918.2 ns (`signoff sim signoff/levelshift.toml brownout`), the hysteresis 55.0 to 66.9 mV and the
+  peak 1.27 to 2.97 uA at the corners. The highest peak in any sample is 4.24 uA (snfp_cold), and
+  the row judges only the nominal corners, so the margin is smaller than the corner figures
+  suggest. Right after the edge VALID stands at 0.70 to 0.77 of VDDH, from a run of the detector
+  alone with its extracted wire loads as capacitors (schematic, outside the project).
+
+## Layout
+
+Both drawn cells are short Magic Tcl scripts that place the kit's own devices
+(`magic::gencell`) and wire them (`layout/ls_chan.tcl`, `layout/ls_det.tcl`). The channel is
+20.75 by 32.28 um, the detector 118.5 by 47.6 um. Only VSSH taps the substrate, VSSL is a net,
+and the rails, EN and REL cross the channel at fixed heights, so channels can abut side by side.
+Capacitance only is extracted (`signoff extract`), and every bench simulates the extracted
+netlists.
+
+- **Channel wiring broke the energy limit.** The first channel routed every net to a metal3
+  track that spanned the cell at 0.7 um pitch, and joined channels with metal4 links that ran
+  the cell's whole height side by side. Its extraction held 142 fF of wiring, much of it coupling
+  between nets that switch in opposite directions (Y to QD 3.0 fF). On the chan bench it took
+  7.99 pJ at ff_hot against the 6 pJ limit, its ss_hot fall took 2.76 ns, and its duty-cycle
+  distortion was 0.58 to 0.79 ns. The wiring was cut in two passes. The first put the thin stage
+  under the core, let nets share tracks end to end and gave each link only the span it joins
+  (96.5 fF, 6.44 pJ). The second turned the thick PMOS row upside down to face the NMOS row across
+  one channel, aligned the diffusions on the channel side and joined neighbouring gates on Y and
+  A in metal1 (83.9 fF, 5.93 pJ at ff_hot, nominal, `signoff sim signoff/ls_chan.toml chan
+  --samples 0`). The energy row now holds with only 1 % to spare at ff_hot.
+- **Where the rest goes.** With the channel's own netlist, 2 fF added to one net costs 57 fJ a
+  cycle per fF on Y, 41 on QD, 34 on NY and 30 on QC and OUT at ff_hot, and nothing on A or AB.
+  Y is dear because a slow Y edge keeps crowbar current flowing in the seven gates that it drives.
+  The devices and metal1 alone hold about 19 of the 47 fF on the switching nets, and the track
+  pitch or order moves the energy by only 0.03 pJ, so this row style ends near 5.8 pJ. The next
+  steps would fold the mirror rows into the facing rows, which needs a wider cell, or lighten Y's
+  fan-out in the schematic.
+- **Core sizes met the drawn channel.** The narrower MN5 and MN6 of the second energy attempt
+  slowed the QC lift against the channel's QC and Y wiring (13 and 15 fF then), so they went back
+  to 1.2 um and MN2 went to 1.5 um (see the energy split above).
+- **A stale layout passed.** Magic exits with status 0 after a Tcl error, so the old GDS survived
+  and the build's check passed, which would also have let a fault build pass on a stale layout.
+  The Makefile deletes the GDS before Magic runs.
+- **Metal3 minimum area.** Tracks with one pin were too short for the metal3 area rule, so every
+  track is at least 0.7 um long.
+- **Detector wells joined through the well.** Once MN9's drain moved to NT, the two VDDH rails of
+  the detector met only through the n-well, and LVS refused it. Any net on two rails now gets a
+  metal4 link.
+- **Layout added detector hysteresis.** The D track ran beside VALID across the cell, 8.6 fF of
+  coupling onto the threshold node, and the hysteresis at ff_hot came out 1 mV above the
+  schematic. D's tracks now lie beside quiet nets only, and VALID leaves the cell from the buffer
+  channel (0.9 fF).
+- **Labels on contacts.** Port labels at the middle of a tapped rail landed on the tap contacts
+  and were read as local-interconnect labels, so they sit near the rail's top edge.
 
 ## Sequencer
 
@@ -90,25 +218,31 @@ bench uses Gear integration.
 
 ## Crossings outside CI
 
-Each block's shortest bench was run once at the crossings that the ranges allow, outside the
-locked corners (schematic, one plain run each).
+The chan and det benches were run once on the extracted netlists at the crossings that the ranges
+allow, outside the locked corners, with no mismatch samples (`signoff sim signoff/levelshift.toml
+chan --corner ss_hot --at temp=-40 --samples 0`, and `--corner ff_hot --at temp=85 --at vdd=1.62
+--at vddh=4.5`, the same for det). The chan figures are from commit d573f86 and the det figures
+from 7f632e8, whose detector change does not touch the channel's own devices. Every figure met its
+row.
 
-| Bench | Condition | Figures |
+| Bench | Condition | Figures (extracted) |
 |---|---|---|
-| det | ss, -40 C, VDDL 1.62 V, VDDH 4.5 V | trip 1.214 V, fall 1.160 V, hysteresis 54 mV, bias 0.22 uA |
-| det | ff, 85 C, VDDL 1.62 V, VDDH 4.5 V | trip 1.062 V, fall 1.006 V, hysteresis 56 mV, bias 0.18 uA |
-| chan | ss, -40 C, VDDL 1.62 V, VDDH 4.5 V | 0.843 / 1.131 ns, 3.28 pJ |
-| chan | ff, 85 C, VDDL 1.62 V, VDDH 4.5 V | 0.873 / 1.057 ns, 3.40 pJ |
-| bank | ss, -40 C, VDDL 1.62 V, VDDH 4.5 V | 0 wrong bits over 100 cycles |
-| bank | ff, 85 C, VDDL 1.62 V, VDDH 4.5 V | 0 wrong bits over 100 cycles |
+| chan | ss, -40 C, VDDL 1.62 V, VDDH 4.5 V | 1.209 / 1.546 ns, 3.74 pJ, dcd 0.337 ns, 0 errors at VDDL 1.2 V |
+| chan | ff, 85 C, VDDL 1.62 V, VDDH 4.5 V | 1.225 / 1.403 ns, 3.89 pJ, dcd 0.178 ns |
+| det | ss, -40 C, VDDL 1.62 V, VDDH 4.5 V | trip 1.214 V, fall 1.159 V, hysteresis 55 mV, bias 0.22 uA, peak 1.52 uA |
+| det | ff, 85 C, VDDL 1.62 V, VDDH 4.5 V | trip 1.061 V, fall 1.005 V, hysteresis 56 mV, bias 0.18 uA, peak 1.91 uA |
 
-The chan crossings were run before the detector's trip was lowered, which does not touch the
-channel. Passives against transistors do not arise yet, because the only resistors are the
-benches' source resistors.
+The bank was last run at these crossings on the schematic, before the layout, with 0 wrong bits
+over 100 cycles at both. It was not rerun on the extracted netlists. Passives against transistors
+do not arise, because the only resistors are the benches' source resistors.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 4116913 took 441 s of wall time (45 CPU minutes)
-on eight cores: the netlists, synthesis and unit tests take seconds, and `signoff run` the rest,
-with 156 chan runs, 155 det runs, five runs each of the bank benches, and the planted fault
-(38 s, one idle run at tt).
+A whole `.ci/run` on a clean clone of commit 7f632e8 took 548 s of wall time on eight cores.
+The netlists, synthesis, both layouts and the unit tests take seconds. The two drawn cells'
+configurations take about 30 s together (DRC, LVS, extraction, their one row at three corners,
+and the two LVS faults of the channel). `signoff run signoff/levelshift.toml` takes the rest:
+495 s for the rows on the extracted cells, with 156 chan runs, 155 det runs and five runs each of
+the bank benches, and 27 s for the planted circuit fault, which reruns the idle bench at every
+corner and is now a listed miss. Before the cells were drawn the same run took 441 s (commit
+4116913).
