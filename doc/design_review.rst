@@ -102,12 +102,14 @@ locked limits it includes.
        5 uA for about 0.4 ms at each crossing of the 20 ms ramp, because the Schmitt's inputs sat
        half on while D crossed its window. A VDDL that lingers there draws this continuously.
      - serious
-     - The inverter and the buffers take VDDH through two starved supplies of long PMOS in
-       series (about 1.4 and 0.8 uA at tt), and the inverter's NMOS are long so that it still
-       switches near D = 2 V. The Schmitt's feedback pair went, because the hysteresis comes from
-       MN6.
+     - The inverter and the buffers take VDDH through starved supplies of long PMOS in series
+       (about 1.4 and 0.8 uA at tt), and the inverter's NMOS are long so that it still switches
+       near D = 2 V. The Schmitt's feedback pair went, because the hysteresis comes from MN6.
+       VALID is charged from a reservoir of its own (NR, gate capacitor MN14), and VALIDL waits
+       for VALID, because the starved VALID otherwise rose 100 ns after VALIDL started the wake.
      - det.ipeak_ua (project row detector_peak_current, at most 5 uA at every corner), with
-       det.vtrip_v, det.vtrip_fall_v and det.hyst_v over 30 samples.
+       det.vtrip_v, det.vtrip_fall_v and det.hyst_v over 30 samples, and brownout.t_release_ns
+       (brownout_wake) on the extracted detector.
    * - C2
      - With the core and the driver on separate VDDH probes, the core took 1.61 pJ a cycle at
        ff_hot against the plan's 1.3 pJ, most of it current that flows while an edge is in

@@ -10,9 +10,9 @@ schematic, before the cells were drawn, unless they say otherwise.
 
 - **Energy over the limit with the first sizes.** The first core and driver (MN1 4 um, MP4 6 um,
   stage 2 12/6 um) gave 7.45 pJ at tt and 9.5 pJ at ff_hot, for a delay with three times the
-  margin it needed. Every device was shrunk and the estimated wire loads set to 1 to 2 fF. The
-  channel now takes 5.17 pJ at ff_hot (core 1.61 pJ, driver and load 3.56 pJ) and its delay is
-  at most 1.35 ns.
+  margin it needed. Every device was shrunk and the estimated wire loads set to 1 to 2 fF, which
+  gave 5.17 pJ at ff_hot (core 1.61 pJ, driver and load 3.56 pJ) and at most 1.35 ns. The drawn
+  channel's own wiring later took the place of those loads (see Layout).
 - **Charge sharing with the stack nodes.** With the state devices (MN4 on QD, MN6 on Y) on top of
   their stacks, QA and QE shared charge with a discharged stack node at each edge. QA dropped by
   0.8 V, so MP2 leaked through MP4 into MN2, and QE dropped to 4.7 V, so MP7 fed about 3 uA into
@@ -29,7 +29,8 @@ schematic, before the cells were drawn, unless they say otherwise.
   channel with no output edge prints its errors, and nan for its delays, which fails a delay row.
 - **The worst delay corner is ss_hot, not snfp_cold.** The design review expected the slow-N
   corners at VDDL 1.62 V to be slowest. The fall delay is set by MN2 and stage 2 at VDDH 4.5 V,
-  so ss_hot is worst (1.35 ns mean + 3 sigma). Mismatch sigma is only 5 to 8 ps.
+  so ss_hot is worst (1.35 ns mean + 3 sigma on the first schematic, 1.82 ns on the extracted
+  channel). Mismatch sigma is only 5 to 8 ps on the schematic and 7 to 15 ps extracted.
 
 ## Core energy split
 
