@@ -62,7 +62,7 @@ split: netlist
 # Each script draws its cell from the kit's device generators and writes build/layout/CELL.gds.
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
@@ -78,10 +78,10 @@ lvs: layout netlist
 	signoff run signoff/ls_chan.toml --only lvs
 	signoff run signoff/ls_det.toml --only lvs
 
-# The bank with both drawn cells extracted (capacitance only), at the corner of make sim.
+# The bank at the corner of make sim, with both drawn cells extracted (capacitance only) by
+# signoff sim itself.
 pex: layout netlist rtl
 	@test -n "$(corner_$(CORNER))" || { echo "CORNER is one of tt ss ff fs sf"; exit 1; }
-	signoff extract $(CONFIG) $(DRAWN)
 	signoff sim $(CONFIG) bank --corner $(corner_$(CORNER)) --at vdd=$(VDDL) --at vddh=$(VDDH) --at temp=$(TEMP)
 
 # TESTS AND SIGN-OFF

@@ -138,7 +138,6 @@ set link_at {A 13.58 AB 9.29 QC 11.66}
 set port_order {IN EN REL OUT VDDL VSSL VDDH VSSH}
 
 # RULES
-set grid 200                 ;# internal units per um
 set edge_well 1.0            ;# half of the 2.0 um spacing of HV n-wells
 set row_start 1.6
 set device_gap 0.35
@@ -153,45 +152,7 @@ set link_space 0.4
 set rail_link_x 0.5
 
 # HELPERS
-proc internal {value} {
-    global grid
-    return [expr {int(round($value * $grid))}]
-}
-
-proc um {value} {
-    global grid
-    return [expr {double($value) / $grid}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [internal [expr {min($x1,$x2)}]] [internal [expr {min($y1,$y2)}]] \
-        [internal [expr {max($x1,$x2)}]] [internal [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-proc centred {layer x y width height} {
-    rect $layer [expr {$x - $width/2.0}] [expr {$y - $height/2.0}] \
-        [expr {$x + $width/2.0}] [expr {$y + $height/2.0}]
-}
-
-# VIAS
-proc via12 {x y {metal1_across 0.32}} {
-    centred metal1 $x $y $metal1_across [expr {0.58 - $metal1_across}]
-    centred via1 $x $y 0.26 0.26
-    centred metal2 $x $y 0.26 0.32
-}
-
-proc via23 {x y} {
-    centred metal2 $x $y 0.28 0.37
-    centred via2 $x $y 0.28 0.28
-    centred metal3 $x $y 0.33 0.33
-}
-
-proc via34 {x y} {
-    centred metal3 $x $y 0.38 0.32
-    centred via3 $x $y 0.32 0.32
-    centred metal4 $x $y 0.33 0.33
-}
+source layout/geometry.tcl
 
 # Place one kit device with its lower left corner at (x, y) and return its pin geometry:
 # left and right pin x, gate x, diffusion bottom and top, gate pad centre y and the bounding box.
@@ -387,17 +348,9 @@ foreach entry $rails {
     } else {
         set inset 0.3
     }
-    set left $inset
-    set right [expr {$cell_width - $inset}]
     set prefix [expr {[string match mv* $tap] ? "mv" : ""}]
     set diffusion [expr {[string match *ntap $tap] ? "nsubdiff" : "psubdiff"}]
-    rect $prefix$diffusion $left [expr {$middle - 0.205}] $right [expr {$middle + 0.205}]
-    rect ${prefix}${diffusion}cont [expr {$left + 0.13}] [expr {$middle - 0.085}] \
-        [expr {$right - 0.13}] [expr {$middle + 0.085}]
-    rect locali [expr {$left + 0.05}] [expr {$middle - 0.085}] \
-        [expr {$right - 0.05}] [expr {$middle + 0.085}]
-    rect viali [expr {$left + 0.2}] [expr {$middle - 0.085}] \
-        [expr {$right - 0.2}] [expr {$middle + 0.085}]
+    tap_strip $prefix$diffusion $inset [expr {$cell_width - $inset}] $middle
 }
 
 # N-WELLS

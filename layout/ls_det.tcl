@@ -77,7 +77,6 @@ set port_order {VALID VALIDL VDDL VSSL VDDH VSSH}
 set track_ports {VALID VALIDL VSSL}   ;# labelled on the last channel's track that holds them
 
 # RULES
-set scale 200             ;# internal units per um
 set side 1.0              ;# wells stop here, half of the 2.0 um HV n-well spacing
 set well_spacing 2.0
 set rail_width 0.6
@@ -90,52 +89,16 @@ set link_pitch 0.8
 set strip 0.23            ;# source and drain metal1 of the kit devices
 
 # GEOMETRY
-proc units {value} {
-    global scale
-    return [expr {int(round($value * $scale))}]
-}
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box values [units [expr {min($x1, $x2)}]] [units [expr {min($y1, $y2)}]] \
-        [units [expr {max($x1, $x2)}]] [units [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y across {high {}}} {
-    if {$high eq ""} {
-        set high $across
-    }
-    paint_box $layer [expr {$x - $across/2.0}] [expr {$y - $high/2.0}] \
-        [expr {$x + $across/2.0}] [expr {$y + $high/2.0}]
-}
-
-# Via sizes are Magic's contact sizes, with the metal ends stretched where the rules ask.
-proc via1 {x y} {
-    square metal1 $x $y 0.26 0.32
-    square via1 $x $y 0.26
-    square metal2 $x $y 0.26 0.32
-}
-
-proc via2 {x y} {
-    square metal2 $x $y 0.28 0.37
-    square via2 $x $y 0.28
-    square metal3 $x $y 0.33
-}
-
-proc via3 {x y} {
-    square metal3 $x $y 0.38 0.32
-    square via3 $x $y 0.32
-    square metal4 $x $y 0.33
-}
+source layout/geometry.tcl
 
 # DEVICE PLACEMENT
 # Gate contacts of long devices cover 40 % of the gate, so that the stack's straps can pass
 # the ends of the gate pads.
 proc place {name x base {flipped 0}} {
-    global device scale strip
+    global device grid strip
     lassign $device($name) polarity width length
     set coverage [expr {$length > 4 ? 40 : 100}]
-    box values [units $x] 0 [units $x] 0
+    box values [internal $x] 0 [internal $x] 0
     magic::gencell sky130::sky130_fd_pr__${polarity}fet_g5v0d10v5 $name w $width l $length \
         nf 1 m 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate $coverage full_metal 1
 
@@ -148,7 +111,7 @@ proc place {name x base {flipped 0}} {
     select clear
     load ls_det
 
-    set lift [units [expr {$base - double($metal_bottom - $frame_bottom) / $scale}]]
+    set lift [internal [expr {$base - double($metal_bottom - $frame_bottom) / $grid}]]
     select cell $name
     move up ${lift}i
     if {$flipped} {
@@ -156,19 +119,19 @@ proc place {name x base {flipped 0}} {
     }
     select clear
 
-    set dx [expr {[units $x] - $frame_left}]
+    set dx [expr {[internal $x] - $frame_left}]
     set dy [expr {$lift - $frame_bottom}]
-    set left [expr {double($metal_left + $dx) / $scale + $strip/2}]
-    set right [expr {double($metal_right + $dx) / $scale - $strip/2}]
+    set left [expr {double($metal_left + $dx) / $grid + $strip/2}]
+    set right [expr {double($metal_right + $dx) / $grid - $strip/2}]
     set source [expr {$flipped ? $right : $left}]
     set drain [expr {$flipped ? $left : $right}]
     return [dict create source $source drain $drain \
         gate [expr {($left + $right) / 2}] \
         bottom $base top [expr {$base + $width}] \
-        pad [expr {double($metal_top + $dy) / $scale - $strip/2}] \
-        right [expr {$x + double($frame_right - $frame_left) / $scale}] \
-        bottom_edge [expr {double($lift) / $scale}] \
-        top_edge [expr {double($lift + $frame_top - $frame_bottom) / $scale}]]
+        pad [expr {double($metal_top + $dy) / $grid - $strip/2}] \
+        right [expr {$x + double($frame_right - $frame_left) / $grid}] \
+        bottom_edge [expr {double($lift) / $grid}] \
+        top_edge [expr {double($lift + $frame_top - $frame_bottom) / $grid}]]
 }
 
 proc terminal {name which} {
@@ -180,7 +143,7 @@ proc terminal {name which} {
 # Metal1 joining two terminals of one net, level in a row and upright in a stack column
 proc strap {x1 x2 y1 y2} {
     global strip
-    paint_box metal1 [expr {min($x1, $x2) - $strip/2}] $y1 [expr {max($x1, $x2) + $strip/2}] $y2
+    rect metal1 [expr {min($x1, $x2) - $strip/2}] $y1 [expr {max($x1, $x2) + $strip/2}] $y2
 }
 
 # DRAWING
@@ -322,7 +285,7 @@ foreach entry $entries {
             # Gate line through the pads, picked up at the top device
             set pads [lmap name $column {dict get $pin($name) pad}]
             set gate_x [dict get $pin([lindex $column 0]) gate]
-            paint_box metal1 [expr {$gate_x - $strip/2}] [expr {[tcl::mathfunc::min {*}$pads] - $strip/2}] \
+            rect metal1 [expr {$gate_x - $strip/2}] [expr {[tcl::mathfunc::min {*}$pads] - $strip/2}] \
                 [expr {$gate_x + $strip/2}] [expr {[tcl::mathfunc::max {*}$pads] + $strip/2}]
             foreach name $column {
                 if {[dict get $pin($name) pad] < [tcl::mathfunc::max {*}$pads]} {
@@ -354,20 +317,16 @@ set cell_width [expr {$cell_right + 1.6}]
 foreach rail $rails {
     lassign $rail net tap bottom top
     set middle [expr {($bottom + $top) / 2}]
-    paint_box metal1 0 $bottom $cell_width $top
+    rect metal1 0 $bottom $cell_width $top
     set inset [expr {$tap eq "ntap" ? $side + 0.4 : 0.3}]
     set diffusion [expr {$tap eq "ntap" ? "mvnsubdiff" : "mvpsubdiff"}]
-    lassign [list $inset [expr {$cell_width - $inset}]] left right
-    paint_box $diffusion $left [expr {$middle - 0.205}] $right [expr {$middle + 0.205}]
-    paint_box ${diffusion}cont [expr {$left + 0.13}] [expr {$middle - 0.085}] [expr {$right - 0.13}] [expr {$middle + 0.085}]
-    paint_box locali [expr {$left + 0.05}] [expr {$middle - 0.085}] [expr {$right - 0.05}] [expr {$middle + 0.085}]
-    paint_box viali [expr {$left + 0.2}] [expr {$middle - 0.085}] [expr {$right - 0.2}] [expr {$middle + 0.085}]
+    tap_strip $diffusion $inset [expr {$cell_width - $inset}] $middle
 }
 
 # N-WELLS
 foreach well $wells {
     lassign $well net bottom top
-    paint_box nwell $side $bottom [expr {$cell_width - $side}] $top
+    rect nwell $side $bottom [expr {$cell_width - $side}] $top
 }
 
 # DEVICE WIRING
@@ -383,7 +342,7 @@ foreach channel $channels {
             }
             set x [dict get $pin($name) $which]
             if {$which ne "gate" && $net eq $rail && $level == 0} {
-                paint_box metal1 [expr {$x - $strip/2}] [expr {$rail_top - 0.1}] \
+                rect metal1 [expr {$x - $strip/2}] [expr {$rail_top - 0.1}] \
                     [expr {$x + $strip/2}] [expr {[dict get $pin($name) bottom] + 0.05}]
                 continue
             }
@@ -396,9 +355,9 @@ foreach channel $channels {
             } else {
                 set from [expr {[dict get $pin($name) top] - 0.16}]
             }
-            via1 $x $from
-            paint_box metal2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $to
-            via2 $x $to
+            via12 $x $from 0.26
+            rect metal2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $to
+            via23 $x $to
             dict lappend spread $row:$net $x
         }
     }
@@ -422,7 +381,7 @@ foreach channel $channels {
         if {$net in $track_ports && $home($net) eq $row} {
             set label($net) [list [expr {$right - 0.2}] $level metal3]
         }
-        paint_box metal3 $left [expr {$level - 0.19}] $right [expr {$level + 0.19}]
+        rect metal3 $left [expr {$level - 0.19}] $right [expr {$level + 0.19}]
     }
 }
 
@@ -439,16 +398,16 @@ dict for {net x} $link_x {
         lassign $rail name - bottom top
         if {$name eq $net} {
             set middle [expr {($bottom + $top) / 2}]
-            via1 $x $middle
-            via2 $x $middle
-            square metal3 $x $middle 0.5
+            via12 $x $middle 0.26
+            via23 $x $middle
+            centred metal3 $x $middle 0.5
             lappend ends $middle
         }
     }
     foreach level $ends {
-        via3 $x $level
+        via34 $x $level
     }
-    paint_box metal4 [expr {$x - 0.165}] [expr {[tcl::mathfunc::min {*}$ends] - 0.165}] \
+    rect metal4 [expr {$x - 0.165}] [expr {[tcl::mathfunc::min {*}$ends] - 0.165}] \
         [expr {$x + 0.165}] [expr {[tcl::mathfunc::max {*}$ends] + 0.165}]
 }
 
@@ -461,13 +420,13 @@ foreach rail $rails {
 }
 foreach net $port_order {
     lassign $label($net) x y layer
-    box values [units $x] [units $y] [units $x] [units $y]
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
     label $net c $layer
     port make [expr {[lsearch $port_order $net] + 1}]
 }
 
 # OUTPUT
-box values 0 0 [units $cell_width] [units $cell_top]
+box values 0 0 [internal $cell_width] [internal $cell_top]
 puts "ls_det: [format %.2f $cell_width] x [format %.2f $cell_top] um"
 file mkdir build/layout
 gds write build/layout/ls_det.gds
