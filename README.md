@@ -137,7 +137,7 @@ the model, the logic bench and the sequencer's flow are still to be built.
 | Folder | Holds |
 |---|---|
 | xschem | leaf schematics, and `ls_det.tcl`, which writes the detector's |
-| layout | the Magic scripts of the drawn cells, their pictures and `plot.py` |
+| layout | the Magic scripts of the drawn cells, the boxes and vias they share (`geometry.tcl`), their pictures and `plot.py` |
 | spice | ls_chan and ls_bank |
 | rtl | ls_seq |
 | bench | ngspice decks, the address pattern and its generator, and `measure.tcl` |
