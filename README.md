@@ -29,8 +29,8 @@ and every bench simulates their extracted netlists (capacitance only).
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit 7f632e8 (later commits change
-only documents), which ended SIGNOFF PASS for `signoff/ls_chan.toml` and `signoff/ls_det.toml`
+All figures come from one `.ci/run` on a clean clone of commit 7f632e8, and a second run on
+commit 266d216 gave the same figures. Both ended SIGNOFF PASS for `signoff/ls_chan.toml` and `signoff/ls_det.toml`
 and SIGNOFF OPEN for `signoff/levelshift.toml`, open only on the rows in `signoff/pending`. The
 channel and the detector are simulated from their extracted layouts (capacitance only) in every
 bench. The benches of the whole bank (idle, bounce, ramp, bank and brownout) also hold the
@@ -105,7 +105,7 @@ extracted layouts. `make test` builds every netlist and both layouts from source
 tests of the project's own measurements and scripts, and then runs `signoff run` on
 `signoff/ls_chan.toml`, `signoff/ls_det.toml` and `signoff/levelshift.toml`. All take the kit
 from `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` does the same as `make test` on a clean clone
-and prints `signoff/pending`. It took 548 s on eight cores for commit 7f632e8.
+and prints `signoff/pending`. It took 534 s on eight cores for commit 266d216.
 
 ## Make targets
 

@@ -246,4 +246,5 @@ and the two LVS faults of the channel). `signoff run signoff/levelshift.toml` ta
 495 s for the rows on the extracted cells, with 156 chan runs, 155 det runs and five runs each of
 the bank benches, and 27 s for the planted circuit fault, which reruns the idle bench at every
 corner and is now a listed miss. Before the cells were drawn the same run took 441 s (commit
-4116913).
+4116913). The run on commit 266d216, after the layout scripts began to share
+`layout/geometry.tcl` (the same GDS), took 534 s and gave the same figures.
