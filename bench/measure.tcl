@@ -324,6 +324,54 @@ proc measure::follow {waves vdd vddh} {
     return [expr {($last - $release) * 1e6}]
 }
 
+# Power-down entry, from PD rising through half of vdd. t_fall is the time until every output is
+# below 10 % of vddh for good, in ns. The runt is the highest any output that was low at PD reaches
+# after it, in V, and its width the time it spends above half of vddh, in ns.
+proc measure::pd_entry {waves vdd vddh} {
+    set times [column $waves time]
+    set entry [lindex [crossings $times [column $waves v(pd)] [expr {0.5 * $vdd}] rise] end]
+    if {$entry eq ""} {
+        error "PD never rises"
+    }
+    set low [expr {0.1 * $vddh}]
+    set half [expr {0.5 * $vddh}]
+    set last $entry
+    set runt_v ""
+    set runt_ns 0.0
+    foreach output [outputs $waves] {
+        set values [column $waves $output]
+        if {[level [lindex $values end] $vddh] ne 0} {
+            error "$output is not low at the end of the run"
+        }
+        set before [level [value_at $times $values $entry] $vddh]
+        set fall [lindex [crossings $times $values $low fall $entry] end]
+        if {$before eq 1 && $fall eq ""} {
+            error "$output never falls after PD"
+        }
+        if {$fall ne ""} {
+            set last [expr {max($last, $fall)}]
+        }
+        if {$before eq 0} {
+            set peak 0.0
+            foreach time $times value $values {
+                if {$time >= $entry} {
+                    set peak [expr {max($peak, $value)}]
+                }
+            }
+            set runt_v [expr {$runt_v eq "" ? $peak : max($runt_v, $peak)}]
+            set up [lindex [crossings $times $values $half rise $entry] 0]
+            if {$up ne ""} {
+                set down [lindex [crossings $times $values $half fall $up] 0]
+                set runt_ns [expr {max($runt_ns, ($down - $up) * 1e9)}]
+            }
+        }
+    }
+    if {$runt_v eq ""} {
+        error "no output is low when PD rises"
+    }
+    return [list [expr {($last - $entry) * 1e9}] $runt_v $runt_ns]
+}
+
 # Time from the last rise of VALID to the first output rising through half of vddh after it, in ns.
 proc measure::release {waves vddh} {
     set times [column $waves time]
@@ -466,6 +514,12 @@ proc measure::main {arguments} {
         }
         brownout {
             puts "t_release_ns = [format %.6g [release $waves $vddh]]"
+        }
+        pdentry {
+            lassign [pd_entry $waves $vdd $vddh] fall runt_v runt_ns
+            puts "t_fall_ns = [format %.6g $fall]"
+            puts "runt_v = [format %.6g $runt_v]"
+            puts "runt_ns = [format %.6g $runt_ns]"
         }
         default {
             error "no measurement for bench '$bench'"

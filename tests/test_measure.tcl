@@ -134,6 +134,29 @@ test settled-midway {a node left halfway is far from every rail} -body {
     near [measure::settled [case idle] 1.8 5.0 {1e-6 3e-6}] 0.7
 } -result 1
 
+# POWER-DOWN ENTRY
+test pdentry-runt-last {the runt on OUT1 ends 3.775 ns after PD, after OUT0 has fallen} -body {
+    lassign [measure::pd_entry [case pdentry] 1.8 5.0] fall runt_v runt_ns
+    list [near $fall 3.775] [near $runt_v 4.0] [near $runt_ns 1.75]
+} -result {1 1 1}
+
+test pdentry-fall-last {OUT0 falls last, with the outputs in the other order} -body {
+    lassign [measure::pd_entry [case pdentry_swapped] 1.8 5.0] fall runt_v runt_ns
+    list [near $fall 3.8] [near $runt_v 3.0] [near $runt_ns 0.3]
+} -result {1 1 1}
+
+test pdentry-stuck {an output still high at the end fails} -body {
+    measure::pd_entry [case pdentry_stuck] 1.8 5.0
+} -returnCodes error -match glob -result {*v(out0) is not low*}
+
+test pdentry-no-pd {a run without PD rising fails} -body {
+    measure::pd_entry [case brownout] 1.8 5.0
+} -returnCodes error -match glob -result {*no vector v(pd)*}
+
+test pdentry-pd-falls {a PD that only falls gives no entry} -body {
+    measure::pd_entry [case pdentry_no_entry] 1.8 5.0
+} -returnCodes error -match glob -result {PD never rises}
+
 # BROKEN INPUT
 test input-missing {a missing file fails} -body {
     measure::read_waves [file join $here cases no_such_file.txt]
@@ -194,6 +217,10 @@ test command-det-garbled {a current that is no number is a failure} -body {
 test command-idle {currents over their windows and the nodes at each window's start} -body {
     run_measure idle --file [file join $here cases measure_idle.txt] --vdd 1.8 --vddh 5.0 --pd 0,0.5e-6 --high 1e-6,1.5e-6 --low 2e-6,2.5e-6
 } -result [list 0 "ipd_ua = 0.35\niq_ua = 0.55\niq_ua = 0.7\ncore_rail_v = 0.02"]
+
+test command-pdentry {power-down entry as signoff reads it} -body {
+    run_measure pdentry --file [file join $here cases measure_pdentry.txt] --vdd 1.8 --vddh 5.0
+} -result [list 0 "t_fall_ns = 3.775\nrunt_v = 4\nrunt_ns = 1.75"]
 
 test command-bad-window {a window that ends before it starts is a failure} -body {
     lindex [run_measure det --file [file join $here cases measure_det.txt] --vdd 1.8 --vddh 5.0 --absent 0.9e-3,0.1e-3 --present 8.2e-3,8.8e-3] 0
