@@ -100,6 +100,13 @@ test: netlist rtl layout unit
 	git describe --always --dirty > build/signoff/levelshift.commit 2> /dev/null || echo "unknown" > build/signoff/levelshift.commit
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# LOGIC
+# The sequencer's bench on the RTL and on the mapped netlist, then the OpenROAD flow with its
+# deep n-well
+logic: rtl
+	tclsh bench/logic.tcl
+	tclsh flow/flow.tcl
+
 # DATASHEET
 # doc/datasheet.md is generated from the last sign-off run, which make test makes when there is none.
 datasheet:
@@ -107,7 +114,7 @@ datasheet:
 	tclsh doc/datasheet.tcl
 
 # NOT BUILT YET
-model logic:
+model:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:
