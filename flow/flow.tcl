@@ -1,5 +1,11 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-set work [file join $root build flow]
+
+# Under signoff every run has its own folder, so two runs never share the flow's results.
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set work [file normalize [file join $env(SIGNOFF_DIR) flow]]
+} else {
+    set work [file join $root build flow]
+}
 set results [file join $work results sky130hd ls_seq base]
 set reports [file join $work reports sky130hd ls_seq base]
 set logs [file join $work logs sky130hd ls_seq base]
@@ -19,19 +25,6 @@ proc read_text {path} {
     return $text
 }
 
-proc number {text pattern what} {
-    if {![regexp $pattern $text -> value] || ![string is double -strict $value]} {
-        fail "no $what in the flow's reports"
-    }
-    return $value
-}
-
-proc magic_run {script log} {
-    global env
-    set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    return [catch {exec magic -dnull -noconsole -rcfile $magicrc $script < /dev/null > $log 2>@1}]
-}
-
 foreach name {FLOW_HOME PDK_ROOT} {
     if {![info exists env($name)] || ![file isdirectory $env($name)]} {
         fail "$name is not set to a folder"
@@ -46,7 +39,7 @@ cd $work
 set command [list make -f [file join $env(FLOW_HOME) Makefile] \
     DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work NUM_CORES=2]
 if {[catch {exec {*}$command > [file join $work flow.log] 2>@1}]} {
-    fail "the flow stopped, see build/flow/flow.log"
+    fail "the flow stopped, see $work/flow.log"
 }
 set def_path [file join $results 6_final.def]
 set routed [file join $results 6_final.gds]
@@ -56,22 +49,10 @@ foreach path [list $def_path $routed] {
     }
 }
 
-# ROUTING
-# The router's report lists one violation per entry and is empty when it found none, so its
-# count must agree with the router's own metric.
-set drc_report [read_text [file join $reports 5_route_drc.rpt]]
-set listed [regexp -all -line {^\s*violation type:} $drc_report]
-set counted [number [read_text [file join $logs 5_2_route.json]] \
-    {"detailedroute__route__drc_errors"\s*:\s*(-?[0-9]+)} "routing DRC count"]
-if {$listed != $counted} {
-    fail "5_route_drc.rpt lists $listed violations against the router's $counted"
+# REPORTS
+if {[catch {exec tclsh [file join $root flow reports.tcl] $reports $logs} figures]} {
+    fail $figures
 }
-set slack_report [read_text [file join $reports 6_corner_slack.rpt]]
-set unrouted [number $slack_report {(?n)^unrouted_nets\s+([0-9]+)$} "count of unrouted nets"]
-
-# TIMING
-set setup [number $slack_report {(?n)^worst_slack slow max\s+(\S+)$} "setup slack at the slow corner"]
-set hold [number $slack_report {(?n)^worst_slack fast min\s+(\S+)$} "hold slack at the fast corner"]
 
 # DEEP N-WELL
 set isolated [file join $work ls_seq_dnwell.gds]
@@ -83,11 +64,15 @@ foreach {name value} [list def_path $def_path gds_path $routed output $isolated]
 puts $channel [list source [file join $root flow dnwell.tcl]]
 puts $channel {quit -noprompt}
 close $channel
+set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set magic_log [file join $work dnwell.log]
-if {[magic_run $script_path $magic_log] || ![file isfile $isolated]} {
-    fail "magic drew no deep n-well, see build/flow/dnwell.log"
+if {[catch {exec magic -dnull -noconsole -rcfile $magicrc $script_path < /dev/null > $magic_log 2>@1}] ||
+        ![file isfile $isolated]} {
+    fail "magic drew no deep n-well, see $magic_log"
 }
-set well_drc [number [read_text $magic_log] {dnwell.tcl: ([0-9]+) DRC errors} "Magic DRC count"]
+if {![regexp -line {^dnwell.tcl: ([0-9]+) DRC errors$} [read_text $magic_log] -> well_drc]} {
+    fail "no DRC count in $magic_log"
+}
 
 # ISOLATION
 # The routed layout without the deep n-well must show the taps' join, so the check is known to
@@ -109,8 +94,6 @@ if {![regexp {vssl_substrate_joins = ([0-9]+)} $joined -> joins]} {
     fail "the isolation check printed no figure"
 }
 
-puts "violations = [expr {$counted + $unrouted}]"
-puts "setup_slack_ns = $setup"
-puts "hold_slack_ns = $hold"
+puts $figures
 puts "dnwell_drc_errors = $well_drc"
 puts "vssl_substrate_joins = $joins"
