@@ -101,6 +101,8 @@ foreach {match width x1 y x2} $rails {
 }
 
 # OUTPUT
+# The ring's overlap rule (nwell.5a) is checked only in the full style.
+drc style drc(full)
 select top cell
 drc check
 drc catchup
