@@ -4,55 +4,62 @@ K {}
 V {}
 S {}
 E {}
-T {INPUT GATE PAIR (VDDL)} -300 -320 0 0 0.4 0.4 {}
-T {NMOS bodies on VSSH, which alone taps the substrate} -300 -280 0 0 0.2 0.2 {}
+T {INPUT GATE PAIR (VDDL)} -100 -560 0 0 0.4 0.4 {}
+T {NMOS bodies on VSSH, which alone taps the substrate.} -100 -515 0 0 0.25 0.25 {}
+T {DEVICES} -100 120 0 0 0.3 0.3 {}
+T {MP1, MP2} -100 165 0 0 0.25 0.25 {}
+T {NAND2 pull-ups} 20 165 0 0 0.25 0.25 {}
+T {MN1} -100 193 0 0 0.25 0.25 {}
+T {IN nearest AB, EN is static} 20 193 0 0 0.25 0.25 {}
+T {MN2} -100 221 0 0 0.25 0.25 {}
+T {source on VSSL, body on VSSH} 20 221 0 0 0.25 0.25 {}
+T {MP3} -100 249 0 0 0.25 0.25 {}
+T {drives MN1 and MN5 of the core} 20 249 0 0 0.25 0.25 {}
+T {MN3} -100 277 0 0 0.25 0.25 {}
+T {pulls A to VSSL} 20 277 0 0 0.25 0.25 {}
 
-C {ipin.sym} -300 -200 0 0 {name=p1 lab=IN}
-C {ipin.sym} -300 -170 0 0 {name=p2 lab=EN}
-C {opin.sym} -300 -140 0 0 {name=p3 lab=A}
-C {opin.sym} -300 -110 0 0 {name=p4 lab=AB}
-C {iopin.sym} -300 -80 0 0 {name=p5 lab=VDDL}
-C {iopin.sym} -300 -50 0 0 {name=p6 lab=VSSL}
-C {iopin.sym} -300 -20 0 0 {name=p7 lab=VSSH}
+C {ipin.sym} -80 -180 0 0 {name=p1 lab=IN}
+C {ipin.sym} -80 -60 0 0 {name=p2 lab=EN}
+C {opin.sym} 480 -250 0 0 {name=p3 lab=A}
+C {opin.sym} 300 -100 0 0 {name=p4 lab=AB}
+C {iopin.sym} -80 -400 0 1 {name=p5 lab=VDDL}
+C {iopin.sym} -80 40 0 1 {name=p6 lab=VSSL}
+C {iopin.sym} -80 90 0 1 {name=p7 lab=VSSH}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=IN}
-C {lab_pin.sym} 20 -230 0 1 {name=l2 lab=VDDL}
-C {lab_pin.sym} 20 -200 0 1 {name=l3 lab=VDDL}
-C {lab_pin.sym} 20 -170 0 1 {name=l4 lab=AB}
-T {NAND2 pull-ups} 40 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -320 0 0 {name=MP1 L=0.15 W=1.5 body=VDDL nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 220 -320 0 0 {name=MP2 L=0.15 W=1.5 body=VDDL nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 80 -180 0 0 {name=MN1 L=0.15 W=1.5 body=VSSH nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 80 -60 0 0 {name=MN2 L=0.15 W=1.5 body=VSSH nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -320 0 0 {name=MP3 L=0.15 W=2.5 body=VDDL nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 -180 0 0 {name=MN3 L=0.15 W=1.5 body=VSSH nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 200 -320 0 0 {name=l1 lab=EN}
+C {lab_wire.sym} 100 -120 0 0 {name=l2 lab=STACK}
 
-C {sky130_fd_pr/pfet_01v8.sym} 160 -200 0 0 {name=MP2 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 140 -200 0 0 {name=l5 lab=EN}
-C {lab_pin.sym} 180 -230 0 1 {name=l6 lab=VDDL}
-C {lab_pin.sym} 180 -200 0 1 {name=l7 lab=VDDL}
-C {lab_pin.sym} 180 -170 0 1 {name=l8 lab=AB}
-
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MN1 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 60 0 0 {name=l9 lab=IN}
-C {lab_pin.sym} 20 30 0 1 {name=l10 lab=AB}
-C {lab_pin.sym} 20 60 0 1 {name=l11 lab=VSSH}
-C {lab_pin.sym} 20 90 0 1 {name=l12 lab=STACK}
-T {IN nearest AB, EN is static} -220 50 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN2 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 200 0 0 {name=l13 lab=EN}
-C {lab_pin.sym} 20 170 0 1 {name=l14 lab=STACK}
-C {lab_pin.sym} 20 200 0 1 {name=l15 lab=VSSH}
-C {lab_pin.sym} 20 230 0 1 {name=l16 lab=VSSL}
-T {source on VSSL, body on VSSH} -220 190 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MP3 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -200 0 0 {name=l17 lab=AB}
-C {lab_pin.sym} 420 -230 0 1 {name=l18 lab=VDDL}
-C {lab_pin.sym} 420 -200 0 1 {name=l19 lab=VDDL}
-C {lab_pin.sym} 420 -170 0 1 {name=l20 lab=A}
-T {drives MN1 and MN5 of the core} 440 -210 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MN3 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 60 0 0 {name=l21 lab=AB}
-C {lab_pin.sym} 420 30 0 1 {name=l22 lab=A}
-C {lab_pin.sym} 420 60 0 1 {name=l23 lab=VSSH}
-C {lab_pin.sym} 420 90 0 1 {name=l24 lab=VSSL}
-T {pulls A to VSSL} 440 50 0 0 0.2 0.2 {}
-
+N -80 -400 20 -400 {}
+N 20 -400 240 -400 {}
+N 240 -400 420 -400 {}
+N 20 -400 20 -350 {}
+N 240 -400 240 -350 {}
+N 420 -400 420 -350 {}
+N -80 40 100 40 {}
+N 100 40 420 40 {}
+N 100 -30 100 40 {}
+N 420 -150 420 40 {}
+N 20 -290 20 -250 {}
+N 20 -250 100 -250 {}
+N 100 -250 240 -250 {}
+N 240 -290 240 -250 {}
+N 240 -250 300 -250 {}
+N 300 -250 380 -250 {}
+N 100 -250 100 -210 {}
+N 100 -150 100 -90 {}
+N -20 -320 -20 -180 {}
+N -80 -180 -20 -180 {}
+N -20 -180 60 -180 {}
+N 60 -60 -80 -60 {}
+N 380 -320 380 -250 {}
+N 380 -250 380 -180 {}
+N 420 -290 420 -250 {}
+N 420 -250 420 -210 {}
+N 420 -250 480 -250 {}
+N 300 -250 300 -100 {}
