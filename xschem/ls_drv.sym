@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -50 100 -50 {}
+L 4 100 -50 100 50 {}
+L 4 100 50 -100 50 {}
+L 4 -100 50 -100 -50 {}
+L 4 -120 -10 -100 -10 {}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=Y dir=in}
+T {Y} -95 -16 0 0 0.2 0.2 {}
+L 4 -120 10 -100 10 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=REL dir=in}
+T {REL} -95 4 0 0 0.2 0.2 {}
+L 4 100 0 120 0 {}
+B 5 117.5 -2.5 122.5 2.5 {name=OUT dir=out}
+T {OUT} 95 -6 0 1 0.2 0.2 {}
+L 4 0 -70 0 -50 {}
+B 5 -2.5 -72.5 2.5 -67.5 {name=VDDH dir=inout}
+T {VDDH} -6 -45 3 1 0.2 0.2 {}
+L 4 0 50 0 70 {}
+B 5 -2.5 67.5 2.5 72.5 {name=VSSH dir=inout}
+T {VSSH} -6 45 3 0 0.2 0.2 {}
+T {@symname} -100 75 0 0 0.25 0.25 {}
+T {@name} -100 -95 0 0 0.25 0.25 {}
