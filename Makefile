@@ -21,7 +21,7 @@ corner_ff := ff_hot
 corner_fs := snfp_cold
 corner_sf := fnsp_hot
 
-.PHONY: all netlist rtl sim split test unit layout plots lvs pex model logic datasheet clean
+.PHONY: all netlist rtl sim split test unit layout plots schematics lvs pex model logic datasheet clean
 
 all: netlist rtl layout
 
@@ -39,6 +39,18 @@ build/xschem/ls_chan.spice: build/xschem/ls_in.spice build/xschem/ls_core.spice 
 	{ for leaf in $(filter build/xschem/%,$^); do \
 	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$leaf; done; \
 	  cat spice/ls_chan.spice; } > $@
+
+# SCHEMATIC FIGURES
+# PNGs of the leaf schematics for the datasheet, committed in doc/schematics/.
+schematics: $(LEAVES:%=doc/schematics/%.png)
+
+doc/schematics/%.png: xschem/%.sch xschem/export_svg.tcl
+	@command -v rsvg-convert >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y librsvg2-bin; }
+	@mkdir -p build/schematics $(@D) $${HOME:-/tmp}/.xschem
+	@rm -f build/schematics/$*.svg
+	xschem -x -q --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0; set svg_file build/schematics/$*.svg' --command 'source xschem/export_svg.tcl' $<
+	@test -s build/schematics/$*.svg || { echo "xschem wrote no SVG for $<"; exit 1; }
+	rsvg-convert -b white build/schematics/$*.svg -o $@
 
 # SEQUENCER
 rtl: build/ls_seq/ls_seq.spice

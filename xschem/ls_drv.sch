@@ -6,19 +6,19 @@ S {}
 E {}
 T {TAPERED OUTPUT DRIVER AND KEEPER (VDDH)} -100 -560 0 0 0.4 0.4 {}
 T {REL low holds NY high, so MN3 keeps OUT low.} -100 -515 0 0 0.25 0.25 {}
-T {DEVICES} -100 120 0 0 0.3 0.3 {}
-T {MP1} -100 165 0 0 0.25 0.25 {}
-T {raises NY, a quarter of MP3} 20 165 0 0 0.25 0.25 {}
-T {MP2} -100 193 0 0 0.25 0.25 {}
-T {keeper, holds NY high, minimum} 20 193 0 0 0.25 0.25 {}
-T {MN1} -100 221 0 0 0.25 0.25 {}
-T {Y nearest NY, REL is static} 20 221 0 0 0.25 0.25 {}
-T {MN2} -100 249 0 0 0.25 0.25 {}
-T {stack of two} 20 249 0 0 0.25 0.25 {}
-T {MP3} -100 277 0 0 0.25 0.25 {}
-T {four times MP1, 100 fF rise} 20 277 0 0 0.25 0.25 {}
-T {MN3} -100 305 0 0 0.25 0.25 {}
-T {100 fF fall, half of MP3} 20 305 0 0 0.25 0.25 {}
+T {DEVICES} 640 -420 0 0 0.3 0.3 {}
+T {MP1} 640 -375 0 0 0.25 0.25 {}
+T {raises NY, a quarter of MP3} 760 -375 0 0 0.25 0.25 {}
+T {MP2} 640 -347 0 0 0.25 0.25 {}
+T {keeper, holds NY high, minimum} 760 -347 0 0 0.25 0.25 {}
+T {MN1} 640 -319 0 0 0.25 0.25 {}
+T {Y nearest NY, REL is static} 760 -319 0 0 0.25 0.25 {}
+T {MN2} 640 -291 0 0 0.25 0.25 {}
+T {stack of two} 760 -291 0 0 0.25 0.25 {}
+T {MP3} 640 -263 0 0 0.25 0.25 {}
+T {four times MP1, 100 fF rise} 760 -263 0 0 0.25 0.25 {}
+T {MN3} 640 -235 0 0 0.25 0.25 {}
+T {100 fF fall, half of MP3} 760 -235 0 0 0.25 0.25 {}
 
 C {ipin.sym} -80 -180 0 0 {name=p1 lab=Y}
 C {ipin.sym} -80 -60 0 0 {name=p2 lab=REL}

@@ -6,17 +6,17 @@ S {}
 E {}
 T {INPUT GATE PAIR (VDDL)} -100 -560 0 0 0.4 0.4 {}
 T {NMOS bodies on VSSH, which alone taps the substrate.} -100 -515 0 0 0.25 0.25 {}
-T {DEVICES} -100 120 0 0 0.3 0.3 {}
-T {MP1, MP2} -100 165 0 0 0.25 0.25 {}
-T {NAND2 pull-ups} 20 165 0 0 0.25 0.25 {}
-T {MN1} -100 193 0 0 0.25 0.25 {}
-T {IN nearest AB, EN is static} 20 193 0 0 0.25 0.25 {}
-T {MN2} -100 221 0 0 0.25 0.25 {}
-T {source on VSSL, body on VSSH} 20 221 0 0 0.25 0.25 {}
-T {MP3} -100 249 0 0 0.25 0.25 {}
-T {drives MN1 and MN5 of the core} 20 249 0 0 0.25 0.25 {}
-T {MN3} -100 277 0 0 0.25 0.25 {}
-T {pulls A to VSSL} 20 277 0 0 0.25 0.25 {}
+T {DEVICES} 640 -420 0 0 0.3 0.3 {}
+T {MP1, MP2} 640 -375 0 0 0.25 0.25 {}
+T {NAND2 pull-ups} 760 -375 0 0 0.25 0.25 {}
+T {MN1} 640 -347 0 0 0.25 0.25 {}
+T {IN nearest AB, EN is static} 760 -347 0 0 0.25 0.25 {}
+T {MN2} 640 -319 0 0 0.25 0.25 {}
+T {source on VSSL, body on VSSH} 760 -319 0 0 0.25 0.25 {}
+T {MP3} 640 -291 0 0 0.25 0.25 {}
+T {drives MN1 and MN5 of the core} 760 -291 0 0 0.25 0.25 {}
+T {MN3} 640 -263 0 0 0.25 0.25 {}
+T {pulls A to VSSL} 760 -263 0 0 0.25 0.25 {}
 
 C {ipin.sym} -80 -180 0 0 {name=p1 lab=IN}
 C {ipin.sym} -80 -60 0 0 {name=p2 lab=EN}
