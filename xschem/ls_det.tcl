@@ -45,7 +45,7 @@ proc centre {row} {expr {-940 + 100 * $row}}
 proc middle {row} {expr {-890 + 100 * $row}}
 
 # One device, body as an attribute. x is the device's column of drain and source pins.
-proc mos {kind name x row w l d g s b {orientation {0 0}}} {
+proc mos {kind name x row w l b {orientation {0 0}}} {
     global out
     set a [fmt [expr {$w * 0.29}]]
     set p [fmt [expr {2 * ($w + 0.29)}]]
@@ -56,20 +56,17 @@ proc mos {kind name x row w l d g s b {orientation {0 0}}} {
 }
 
 # Devices in series down one column from row first. Each entry is {kind name w l top gate bottom
-# body}, top and bottom are the pins' nets, and the nets between rows are named on their wires
-# unless a port names them. Neighbours with the same gate net share a gate wire.
+# body ?orientation?}, top and bottom are the pins' nets, and the nets between rows are named on
+# their wires unless a port names them. Neighbours with the same gate net share a gate wire.
 proc stack {x first devices} {
     set row $first
     set previous {}
     foreach device $devices {
-        lassign $device kind name w l top gate bottom body
-        if {$kind eq "n" && $name eq "MN13"} {
-            mos n $name $x $row $w $l $bottom $gate $top $body {2 1}
-        } elseif {$kind eq "n"} {
-            mos n $name $x $row $w $l $top $gate $bottom $body
-        } else {
-            mos p $name $x $row $w $l $bottom $gate $top $body
+        lassign $device kind name w l top gate bottom body orientation
+        if {$orientation eq ""} {
+            set orientation {0 0}
         }
+        mos $kind $name $x $row $w $l $body $orientation
         if {$previous ne ""} {
             lassign $previous previous_gate previous_bottom
             set y [middle [expr {$row - 1}]]
@@ -181,7 +178,7 @@ stack 540 0 [concat [lrange $bias 12 16] {
     {n MN4 2.55 11.2 NS3 VDDL NS4 VSSH}
     {n MN5 0.6 4 NS4 VDDL VSSH VSSH}
 }]
-mos n MN6 780 9 0.42 1 NS4 VALID VSSH VSSH
+mos n MN6 780 9 0.42 1 VSSH
 path 540 -90 780 -90 780 -70
 wire 780 -10 780 60
 wire 540 -10 540 60
@@ -235,18 +232,19 @@ wire 1180 -310 1180 60
 wire 1440 -310 1440 60
 wire 1440 -390 1480 -390
 
-# The reservoir's gate capacitor
-mos n MN14 1620 4.5 2.55 20 VSSH NR VSSH VSSH
+# Reservoir gate capacitor
+mos n MN14 1620 4.5 2.55 20 VSSH
 wire 1440 -490 1580 -490
-path 1620 -520 1620 -540
+wire 1620 -520 1620 -540
 label 1620 -540 VSSH 1
-path 1620 -460 1620 -440
+wire 1620 -460 1620 -440
 label 1620 -440 VSSH 1
 
 # VALIDL INVERTER
+# MN13's drain is VALIDL, below it, so it is drawn upside down.
 stack 1860 5 {
     {p MP23 1 0.5 VDDL VALIDB YL VDDL}
-    {n MN13 0.42 0.5 YL VALID VALIDL VSSH}
+    {n MN13 0.42 0.5 YL VALID VALIDL VSSH {2 1}}
     {n MN12 0.42 0.5 VALIDL VALIDB VSSL VSSH}
 }
 wire 1860 -470 1860 -500
