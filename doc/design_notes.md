@@ -197,8 +197,84 @@ netlists.
 - **Assigns between nets.** The mapped netlist joins nets with `assign`, which the SPICE writer
   merges.
 - **Substrate of the sequencer.** The stock flow's tap cells tie VGND to the p-well, which here is
-  the substrate, so a plain placement would short VSSL to VSSH. The sequencer is to be placed in a
-  deep n-well on VDDL, and its VNB is simulated on VSSL.
+  the substrate, so a plain placement would short VSSL to VSSH. The sequencer is placed in a deep
+  n-well on VDDL, and its VNB is simulated on VSSL.
+
+## Sequencer flow and deep n-well
+
+`flow/flow.tcl` runs the stock sky130hd flow of OpenROAD-flow-scripts on `rtl/ls_seq.sv` at
+20 MHz, timed at ss 100 C 1.60 V and ff -40 C 1.95 V (the nearest kit views outside the VDDL
+range) with a 5 % derate and 0.25 ns of clock uncertainty. PD and VALIDL are timed as inputs
+10 ns after the clock, so the clear's recovery and removal are timed too. The die is 60 x 60 um
+with the core 12 um inside every edge, which leaves room for the deep n-well's ring that
+`flow/dnwell.tcl` draws after routing (Magic, full DRC style). `flow/isolation.tcl` extracts the
+result flat and reports whether the cells' ground (VSSL) is the substrate node. It is run on the
+routed layout without the deep n-well too, where it must find the taps' join, so the check is
+known to see one.
+
+From `signoff sim signoff/levelshift.toml flow --corner tt` (routed): no routing violation or
+unrouted net, setup slack 37.56 ns at the slow corner, hold slack 0.121 ns at the fast corner,
+0 DRC errors with the deep n-well and ring, and VSSL apart from the substrate (1 join without the
+deep n-well). The flow holds 155 cells, 454 um2 of them not fillers. It takes about 64 s on two
+threads.
+
+- **Per-corner slack.** This OpenROAD's `report_worst_slack` has no `-corner`, and the stock
+  metrics give one worst slack over both corners. `flow/corner_slack.tcl` takes each corner's
+  worst path with `find_timing_paths -corner`, and its values match the metrics.
+- **licon.8a inside a kit cell.** Magic's rules found 8 errors inside `clkdlybuf4s15_1`, which the
+  flow picked for its port buffers. That cell is excluded in `flow/config.mk`.
+- **Ring overlap.** Magic's default DRC style leaves out the ring's overlap rule (nwell.5a). A
+  trial with 0.8 um of overlap gave 4 errors under the full style, and the drawn 1.5 um gives 0.
+- **Magic carried on after an error.** Commands fed on standard input ran past an error, so the
+  isolation check once passed on a failed extraction. The commands now go in a script file, which
+  stops at the first error.
+- **"INF" slack.** OpenSTA prints INF for an unconstrained path, and `flow/reports.tcl` now takes
+  only plain numbers.
+- **One folder a run.** Signoff runs the flow again in its clean run before the faults, so under
+  signoff the flow works in its own run folder.
+- The deep n-well also joins every cell's n-well, so VDDL reaches it through the cells' taps as
+  well as through the ring. The isolation check can't show the ring's own contact; Magic DRC
+  covers its geometry.
+
+## Logic bench
+
+`bench/logic_tb.sv` drives the bank model with the sequencer inside (`bench/logic.tcl` runs it on
+`rtl/ls_seq.sv` and on the Yosys-mapped netlist with the kit's functional cell models). Each run
+makes 41 complete wakes and 659 output checks, with 30 clears from PD or from VDDL falling through
+the detector's trip, before, during and after the count, at five clock phases. EN must rise two
+CLK edges after the clear is released and REL9 exactly 16 edges after EN, every output must stay
+low meanwhile, and EN and REL9 must drop within 5 ns of each clear. The reset test relies on
+Icarus starting every register unknown and fails on any X or Z on EN, REL9 or an output after
+the first clear. The planted fault (`tests/faults/count_one_short.patch`, a four-bit count)
+gives 730 failures.
+
+## Power-down entry
+
+PD clears the sequencer asynchronously, which drops EN and the release channel at once. The
+pdentry bench (`bench/pdentry.sp`) raises PD while seven outputs are high and IN1 rises at the
+same instant. From `signoff sim signoff/levelshift.toml pdentry --corner tt,ss_hot` (bank):
+every output is below 10 % of VDDH 2.37 ns (tt) and 3.27 ns (ss_hot) after PD. OUT1 shows a runt
+of 4.34 V (tt) and 4.11 V (ss_hot), above half of VDDH for 0.77 and 1.13 ns, because the input
+edge reaches the core before EN falls through the sequencer's clear. We keep it. Gating IN with
+PD directly would put a third input on every channel's NAND and slow every edge, so the datasheet
+asks the pre-decoder to ignore the outputs while PD is high.
+The project's row `pd_entry_fall` holds the time to 5 ns at every corner, and the datasheet gives
+the runt.
+
+## Leaf schematics
+
+The leaf schematics were first grids of devices joined by labels. They are now drawn as circuits
+with the kit's three-terminal symbols (body as an attribute), wired local nets and the reasons
+for each size in a table beside the circuit. The netlists are the same device for device (sorted
+lines compared with those of the earlier sheets), and LVS of both drawn cells still matches.
+
+- **Wired nets lost their names.** xschem names wired nets itself and ignores a name set on the
+  wire, so QA and the rest became net1 to net6. Each local net now carries one net-name tag.
+- **MN13 swapped drain and source** when drawn in its stack. It is drawn upside down.
+- **The exported SVG lost the title and notes**, because xschem's bounding box leaves out free
+  text. `xschem/export_svg.tcl` estimates the text's extent from the file.
+- **Symbols set the pin order.** Once a `.sym` sits beside a `.sch`, xschem takes the
+  subcircuit's pin order from the symbol, so every symbol keeps the `.subckt` order.
 
 ## Idle state of the core
 
