@@ -99,6 +99,25 @@ pex: layout netlist rtl
 	@test -n "$(corner_$(CORNER))" || { echo "CORNER is one of tt ss ff fs sf"; exit 1; }
 	signoff sim $(CONFIG) bank --corner $(corner_$(CORNER)) --at vdd=$(VDDL) --at vddh=$(VDDH) --at temp=$(TEMP)
 
+# REAL-NUMBER MODEL
+# The model bench writes the tables at the corner of make sim into its run folder. A random
+# record with random power-downs then runs through the model and the mapped sequencer.
+MODEL_RUNS := build/signoff/levelshift.sim.model/spec/model
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+RECORD_CYCLES ?= 20000
+
+model: layout netlist rtl
+	@test -n "$(corner_$(CORNER))" || { echo "CORNER is one of tt ss ff fs sf"; exit 1; }
+	signoff sim $(CONFIG) model --corner $(corner_$(CORNER)) --at vdd=$(VDDL) --at vddh=$(VDDH) --at temp=$(TEMP)
+	@mkdir -p build/model
+	tables=($(MODEL_RUNS)/*/ls_bank_tables.svh); \
+	  test $${#tables[@]} -eq 1 -a -s "$${tables[0]}" || { echo "make model: no tables in $(MODEL_RUNS)"; exit 1; }; \
+	  iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I $$(dirname $${tables[0]}) -o build/model/record.vvp \
+	    model/ls_bank.sv build/ls_seq/ls_seq.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v bench/model_record.sv
+	vvp -n build/model/record.vvp +vddl=$(VDDL) +vddh=$(VDDH) +cycles=$(RECORD_CYCLES) > build/model/record.log
+	@cat build/model/record.log
+	@grep -q '^failed_bits = 0$$' build/model/record.log || { echo "make model: the record has failures"; exit 1; }
+
 # TESTS AND SIGN-OFF
 unit:
 	tclsh tests/all.tcl
@@ -124,10 +143,6 @@ logic: rtl
 datasheet:
 	@test -s build/signoff/levelshift/spec/values.csv || $(MAKE) test
 	tclsh doc/datasheet.tcl
-
-# NOT BUILT YET
-model:
-	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:
 	rm -rf build
