@@ -12,81 +12,21 @@ module ls_bank (
 
     parameter real LOAD_FF = 100;
 
-    // The ninth channel drives the REL gates of eight drivers and about 15 fF of wire.
-    localparam real REL_LOAD_FF = 40;
+    // The ninth channel drives eight REL inputs of about 7.5 fF (gates and the channel's own
+    // wiring, extracted) and 15 fF of bank wiring.
+    localparam real REL_LOAD_FF = 75;
 
     `include "ls_bank_tables.svh"
 
-    // TABLE LOOKUP
+    // TABLES
     localparam integer TPD_RISE = 0;   // ns
     localparam integer TPD_FALL = 1;   // ns
     localparam integer Q_RISE   = 2;   // C
     localparam integer Q_FALL   = 3;   // C
-
-    function automatic real entry(input integer figure, input integer k, input integer j);
-        case (figure)
-            TPD_RISE: entry = tpd_rise_entry(k, j);
-            TPD_FALL: entry = tpd_fall_entry(k, j);
-            Q_RISE:   entry = q_rise_entry(k, j);
-            default:  entry = q_fall_entry(k, j);
-        endcase
-    endfunction
-
-    // Lower grid index and weight of value on a grid, held at the ends
-    function automatic integer cell_below(input real value, input integer points, input integer axis);
-        integer k;
-        cell_below = 0;
-        for (k = 0; k < points - 1; k = k + 1)
-            if (value >= grid_point(axis, k)) cell_below = k;
-    endfunction
-
-    function automatic real weight(input real value, input integer k, input integer axis);
-        real low, high;
-        low = grid_point(axis, k);
-        high = grid_point(axis, k + 1);
-        weight = (value - low) / (high - low);
-        if (weight < 0.0) weight = 0.0;
-        if (weight > 1.0) weight = 1.0;
-    endfunction
-
-    function automatic real grid_point(input integer axis, input integer k);
-        grid_point = axis == 0 ? vddl_point(k) : load_point(k);
-    endfunction
-
-    // Bilinear in VDDL and load
-    function automatic real lookup(input integer figure, input real vddl, input real load_ff);
-        integer k, j;
-        real u, v;
-        k = cell_below(vddl, VDDL_POINTS, 0);
-        j = cell_below(load_ff, LOAD_POINTS, 1);
-        u = weight(vddl, k, 0);
-        v = weight(load_ff, j, 1);
-        lookup = (1.0 - u) * (1.0 - v) * entry(figure, k, j) + u * (1.0 - v) * entry(figure, k + 1, j)
-               + (1.0 - u) * v * entry(figure, k, j + 1) + u * v * entry(figure, k + 1, j + 1);
-    endfunction
-
     localparam integer IDLE_HIGH = 0;  // output high
     localparam integer IDLE_LOW  = 1;  // output low, REL high
     localparam integer IDLE_PD   = 2;  // output held by the keeper
     localparam integer IDLE_DET  = 3;  // detector, VDDL present
-
-    function automatic real idle_entry(input integer state, input integer k);
-        case (state)
-            IDLE_HIGH: idle_entry = i_high_entry(k);
-            IDLE_LOW:  idle_entry = i_low_entry(k);
-            IDLE_PD:   idle_entry = i_pd_entry(k);
-            default:   idle_entry = i_det_entry(k);
-        endcase
-    endfunction
-
-    // Linear in VDDL
-    function automatic real static_current(input integer state, input real vddl);
-        integer k;
-        real u;
-        k = cell_below(vddl, VDDL_POINTS, 0);
-        u = weight(vddl, k, 0);
-        static_current = (1.0 - u) * idle_entry(state, k) + u * idle_entry(state, k + 1);
-    endfunction
 
     // DETECTOR
     // VALID is set at the rising trip and cleared at the falling trip, and keeps its level between them.
@@ -165,11 +105,11 @@ module ls_bank (
         end
     end
 
-    logic rel_before = 1'b0;
+    logic rel_previous = 1'b0;
 
     always @(REL) begin
-        draw_edge(rel_before, REL, REL_LOAD_FF);
-        rel_before = REL;
+        draw_edge(rel_previous, REL, REL_LOAD_FF);
+        rel_previous = REL;
     end
 
     // Static current of one channel: output high, output low and released, or held by its keeper
@@ -187,5 +127,66 @@ module ls_bank (
         i_static = i_static + channel_current(REL, VALID);
         for (int i = 0; i < 8; i++) i_static = i_static + channel_current(OUT[i], REL);
     end
+
+    // TABLE LOOKUP
+    function automatic real entry(input integer figure, input integer k, input integer j);
+        case (figure)
+            TPD_RISE: entry = tpd_rise_entry(k, j);
+            TPD_FALL: entry = tpd_fall_entry(k, j);
+            Q_RISE:   entry = q_rise_entry(k, j);
+            default:  entry = q_fall_entry(k, j);
+        endcase
+    endfunction
+
+    // Lower grid index and weight of a value, held at the ends of the grid
+    function automatic integer grid_index(input real value, input integer points, input integer axis);
+        integer k;
+        grid_index = 0;
+        for (k = 0; k < points - 1; k = k + 1)
+            if (value >= grid_point(axis, k)) grid_index = k;
+    endfunction
+
+    function automatic real weight(input real value, input integer k, input integer axis);
+        real low, high;
+        low = grid_point(axis, k);
+        high = grid_point(axis, k + 1);
+        weight = (value - low) / (high - low);
+        if (weight < 0.0) weight = 0.0;
+        if (weight > 1.0) weight = 1.0;
+    endfunction
+
+    function automatic real grid_point(input integer axis, input integer k);
+        grid_point = axis == 0 ? vddl_point(k) : load_point(k);
+    endfunction
+
+    // Bilinear in VDDL and load
+    function automatic real lookup(input integer figure, input real vddl, input real load_ff);
+        integer k, j;
+        real u, v;
+        k = grid_index(vddl, VDDL_POINTS, 0);
+        j = grid_index(load_ff, LOAD_POINTS, 1);
+        u = weight(vddl, k, 0);
+        v = weight(load_ff, j, 1);
+        lookup = (1.0 - u) * (1.0 - v) * entry(figure, k, j) + u * (1.0 - v) * entry(figure, k + 1, j)
+               + (1.0 - u) * v * entry(figure, k, j + 1) + u * v * entry(figure, k + 1, j + 1);
+    endfunction
+
+    function automatic real idle_entry(input integer state, input integer k);
+        case (state)
+            IDLE_HIGH: idle_entry = i_high_entry(k);
+            IDLE_LOW:  idle_entry = i_low_entry(k);
+            IDLE_PD:   idle_entry = i_pd_entry(k);
+            default:   idle_entry = i_det_entry(k);
+        endcase
+    endfunction
+
+    // Linear in VDDL
+    function automatic real static_current(input integer state, input real vddl);
+        integer k;
+        real u;
+        k = grid_index(vddl, VDDL_POINTS, 0);
+        u = weight(vddl, k, 0);
+        static_current = (1.0 - u) * idle_entry(state, k) + u * idle_entry(state, k + 1);
+    endfunction
 
 endmodule
