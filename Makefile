@@ -102,6 +102,7 @@ pex: layout netlist rtl
 # REAL-NUMBER MODEL
 # The model bench writes the tables at the corner of make sim into its run folder. A random
 # record with random power-downs then runs through the model and the mapped sequencer.
+# A TEMP given to make reaches the recipes, and iverilog would take it for its scratch folder.
 MODEL_RUNS := build/signoff/levelshift.sim.model/spec/model
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RECORD_CYCLES ?= 20000
@@ -112,7 +113,7 @@ model: layout netlist rtl
 	@mkdir -p build/model
 	tables=($(MODEL_RUNS)/*/ls_bank_tables.svh); \
 	  test $${#tables[@]} -eq 1 -a -s "$${tables[0]}" || { echo "make model: no tables in $(MODEL_RUNS)"; exit 1; }; \
-	  iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I $$(dirname $${tables[0]}) -o build/model/record.vvp \
+	  env -u TEMP iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I $$(dirname $${tables[0]}) -o build/model/record.vvp \
 	    model/ls_bank.sv build/ls_seq/ls_seq.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v bench/model_record.sv
 	vvp -n build/model/record.vvp +vddl=$(VDDL) +vddh=$(VDDH) +cycles=$(RECORD_CYCLES) > build/model/record.log
 	@cat build/model/record.log
