@@ -118,10 +118,13 @@ and prints `signoff/pending`. It took 534 s on eight cores for commit 266d216.
 | `make sim CORNER=tt VDDL=1.8 VDDH=5.0 TEMP=27` | the bank bench at one corner on the schematics (CORNER is tt, ss, ff, sf or fs, mapped onto the locked corner with that model set) |
 | `make pex` | extracts both drawn cells and runs the bank bench on them at the corner that `make sim` takes |
 | `make split` | the core's and the driver's VDDH energy apart at the five corners, on the schematic (outside CI) |
-| `make plots` | the layout pictures in `layout/`, from `layout/plot.py` |
+| `make model` | tables from the extracted cells at the corner that `make sim` takes, then a 20,000-cycle random record through the real-number model (outside CI) |
+| `make logic` | the sequencer's self-checking Icarus bench on the RTL and on the mapped netlist, then the OpenROAD flow with its deep n-well |
+| `make schematics` | PNGs of the leaf schematics in `doc/schematics/` |
+| `make plots` | the layout pictures in `layout/` and the datasheet's curves in `doc/plots/` |
+| `make datasheet` | `doc/datasheet.md` from the last sign-off run (`make test` first when there is none) |
 | `make unit` | the tests under `tests/` |
 | `make test` | all of the above that CI needs, then sign-off of every configuration in `signoff/` |
-| `make model`, `logic`, `datasheet` | not built yet, and they fail with a message saying so |
 
 ## Tools
 
