@@ -111,6 +111,12 @@ set statuses [dict create]
 foreach item [dict get $report checks spec items] {
     dict set statuses [dict get $item name] [dict get $item status]
 }
+# Stretch rows gate nothing and are judged in the notes.
+foreach note [dict get $report checks spec notes] {
+    if {[regexp {^stretch row (\w+), (\w+)} $note -> name status]} {
+        dict set statuses $name $status
+    }
+}
 set commit [string trim [slurp build/signoff/levelshift.commit]]
 set finished [clock format [file mtime $run/report.json] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 
@@ -197,10 +203,7 @@ proc status_text {name spec} {
         return "not judged"
     }
     set status [dict get $::statuses $name]
-    set text [dict get {pass met fail missed} $status]
-    if {$text eq ""} {
-        set text $status
-    }
+    set text [expr {[dict exists {pass met fail missed} $status] ? [dict get {pass met fail missed} $status] : $status}]
     return [expr {$stretch ? "$text (stretch)" : $text}]
 }
 
@@ -317,6 +320,52 @@ put "(row wake). A VDDL brown-out clears the sequencer in the same way through t
 put "brownout_wake)."
 
 put
+put "## Model"
+put
+put "The real-number model (`model/ls_bank.sv`) takes its delay, charge and static-current tables"
+put "from the extracted channel and detector at each corner (`model/characterise.tcl`) and is"
+put "compared with the extracted channel at the corner's own VDDL, which is no grid point of the"
+put "tables. Its figures from the same run, with a 100 fF load:"
+put
+put "| Corner | Model tpd_rise (ns) | Model tpd_fall (ns) | Model energy (pJ a cycle) | Difference from extracted (%) |"
+put "|---|---|---|---|---|"
+foreach corner $corners_order {
+    set found [glob -nocomplain $run/spec/model/$corner/command.log]
+    if {[llength $found] != 1} {
+        fail "the run holds no model log at $corner"
+    }
+    set text [slurp [lindex $found 0]]
+    set row {}
+    foreach figure {tpd_rise_ns tpd_fall_ns e_cycle_pj delay_err_pct} {
+        if {![regexp -line "^$figure = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            fail "the model log at $corner has no $figure"
+        }
+        lappend row [number $value]
+    }
+    put "| $corner | [join $row { | }] |"
+}
+put
+set record build/model/record.log
+if {[file readable $record]} {
+    set text [slurp $record]
+    set figures [dict create]
+    foreach name {corner cycles pd_episodes checked_bits failed_bits e_vddh_nj p_vddh_uw} {
+        if {![regexp -line "^$name = (.+)\$" $text -> value]} {
+            fail "$record has no $name"
+        }
+        dict set figures $name $value
+    }
+    dict with figures {
+        put "`make model` ran a random record of $cycles cycles of a 50 MHz address pattern through the"
+        put "model at $corner, with $pd_episodes power-downs at random clock phases. Of $checked_bits output"
+        put "bits checked, $failed_bits failed. The bank drew [number $e_vddh_nj] nJ from VDDH ([number $p_vddh_uw] uW on average)."
+    }
+} else {
+    put "The long random record of `make model` was not run for this datasheet. Its last result is in"
+    put "`doc/design_notes.md`."
+}
+
+put
 put "## Area"
 put
 put "| Cell | Area (um2) |"
@@ -373,11 +422,23 @@ foreach {plot caption} {
     if {![file exists doc/plots/$plot.png]} {
         fail "doc/plots/$plot.png is missing; run make plots"
     }
-    put "![$caption](plots/$plot.png)"
+    put "!\[$caption\](plots/$plot.png)"
     put
 }
 foreach cell {ls_chan ls_det} {
-    put "![$cell layout](../layout/$cell.png)"
+    put "!\[$cell layout\](../layout/$cell.png)"
+    put
+}
+
+put "## Schematics"
+put
+put "The leaf cells' xschem schematics, drawn by `make schematics`:"
+put
+foreach leaf {ls_in ls_core ls_drv ls_det} {
+    if {![file exists doc/schematics/$leaf.png]} {
+        fail "doc/schematics/$leaf.png is missing; run make schematics"
+    }
+    put "!\[$leaf\](schematics/$leaf.png)"
     put
 }
 
