@@ -85,10 +85,11 @@ locked limits it includes.
        bounce into the substrate.
      - serious
      - The sequencer is placed in a deep n-well on VDDL, so its taps tie an isolated p-well to
-       VSSL. Its VNB is simulated on VSSL.
-     - bounce.excursion_v and bounce.false_edges with VNB on VSSL. The check of the drawn
-       sequencer for a VSSL-to-VSSH connection waits for the flow and is listed in
-       ``signoff/pending``.
+       VSSL. ``flow/dnwell.tcl`` draws the well and its n-well ring after the stock flow. Its
+       VNB is simulated on VSSL.
+     - bounce.excursion_v and bounce.false_edges with VNB on VSSL. The project rows
+       seq_isolation (flow.vssl_substrate_joins, 0 on the routed sequencer in its deep n-well,
+       1 without it) and seq_drc (Magic DRC of the result), from the flow bench.
    * - S2
      - With 120 mV of hysteresis and a rising trip of 1.0 V, VALID falls only at 0.85 V, so it
        could stay asserted below 0.9 V on a sagging VDDL.

@@ -29,14 +29,18 @@ and every bench simulates their extracted netlists (capacitance only).
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit 7f632e8, and a second run on
-commit 266d216 gave the same figures. Both ended SIGNOFF PASS for `signoff/ls_chan.toml` and `signoff/ls_det.toml`
-and SIGNOFF OPEN for `signoff/levelshift.toml`, open only on the rows in `signoff/pending`. The
-channel and the detector are simulated from their extracted layouts (capacitance only) in every
-bench. The benches of the whole bank (idle, bounce, ramp, bank and brownout) also hold the
-sequencer, whose standard cells come from the kit's netlists, and signoff marks their figures
-schematic for that reason (the "bank" column). A band is mean - 3 sigma to mean + 3 sigma over 30
-mismatch samples. Project rows are our own, in `signoff/levelshift.toml`.
+The full table, with the model, the logic and the flow, the power-down behaviour, the planted
+faults and the curves, is in the datasheet, [doc/datasheet.md](doc/datasheet.md), which
+`make datasheet` writes from the last sign-off run. The figures below come from one `.ci/run` on
+a clean clone of commit 54fe1bc (890 s). It ended SIGNOFF PASS for `signoff/ls_chan.toml` and
+`signoff/ls_det.toml` and SIGNOFF OPEN for `signoff/levelshift.toml`, open only on the listed
+miss in `signoff/pending`. Every row of the specification and every project row is met.
+
+The channel and the detector are simulated from their extracted layouts (capacitance only) in
+every bench. The benches of the whole bank (idle, bounce, ramp, bank, brownout and pdentry) also
+hold the sequencer, whose standard cells come from the kit's netlists, and signoff marks their
+figures schematic for that reason (the "bank" column). A band is mean - 3 sigma to mean + 3
+sigma over 30 mismatch samples. Project rows are our own, in `signoff/levelshift.toml`.
 
 | Row | Limit | Netlist | tt | ss_hot | ff_hot | snfp_cold | fnsp_hot |
 |---|---|---|---|---|---|---|---|
@@ -44,37 +48,44 @@ mismatch samples. Project rows are our own, in `signoff/levelshift.toml`.
 | tpd_fall, ns, band at VDDL 1.62 V | at most 3.0 | extracted | 1.389 to 1.457 | 1.731 to 1.823 | 1.295 to 1.351 | 1.324 to 1.405 | 1.469 to 1.532 |
 | energy, pJ a cycle | at most 6 | extracted | 4.78 | 3.81 | 5.93 | 5.74 | 3.94 |
 | pd_current, uA | at most 1 | bank | | | 0.320 | | |
-| quiescent, uA, inputs high / low | at most 2 | bank | 0.251 / 0.338 | | | | |
+| quiescent, uA, worst of inputs high and low | at most 2 | bank | 0.338 | | | | |
 | bounce_excursion, V | at most 0.25 | bank | 5.7e-6 | 7.4e-6 | 7.4e-6 | 4.7e-6 | 8.8e-6 |
 | bounce_false | 0 | bank | 0 | 0 | 0 | 0 | 0 |
 | ramp_hold, V | at most 0.5 | bank | 0.01e-6 | 8.2e-6 | 15e-6 | 0.01e-6 | 8.5e-6 |
-| wake, us | at most 2 | bank | 0.877 | 0.878 | 0.877 | 0.877 | 0.877 |
+| wake, us | at most 2 | bank | 0.877 | 0.878 | 0.877 | 0.877 | 0.878 |
+| model_delay, % | at most 15 | model | 0.47 | 0.74 | 0.23 | 1.31 | 0.22 |
 | function_tt, wrong bits | 0 | bank | 0 | | | | |
 | function, wrong bits | 0 | bank | 0 | 0 | 0 | 0 | 0 |
 | detector_trip, V, band | 0.9 to 1.5 | extracted | 1.171 to 1.176 | 1.079 to 1.085 | 1.145 to 1.151 | 1.333 to 1.339 | 1.010 to 1.015 |
-| detector_bias, uA, VDDL absent / present | at most 0.5 | extracted | 0.00003 / 0.239 | 0.00005 / 0.145 | 0.0005 / 0.275 | 0.00002 / 0.395 | 0.0009 / 0.155 |
-| model_delay | at most 15 % | | not built | | | | |
-| logic_bench | 0 | | not built | | | | |
-| flow_violations | 0 | | not built | | | | |
-| setup_slack, hold_slack | at least 0 | | not built | | | | |
+| detector_bias, uA | at most 0.5 | extracted | 0.239 | 0.145 | 0.275 | 0.395 | 0.155 |
+| logic_bench, failed checks | 0 | Icarus, RTL and gates | 0 | | | | |
+| flow_violations | 0 | routed | 0 | | | | |
+| setup_slack, ns, slow corner | at least 0 | routed | 37.56 | | | | |
+| hold_slack, ns, fast corner | at least 0 | routed | 0.121 | | | | |
 | vddl_1v2 (stretch), wrong levels at VDDL 1.2 V | 0 | extracted | 0 | | | | |
-| dcd (stretch), ns | at most 0.5 | extracted | 0.237 | 0.297 | 0.165 | 0.288 | 0.189 |
+| dcd (stretch), ns | at most 0.5 | extracted | 0.238 | 0.297 | 0.165 | 0.288 | 0.190 |
 | brownout_wake (project), ns | at least 800 | bank | 895 | 918 | 881 | 879 | 885 |
 | detector_fall (project), V, band | 0.9 to 1.5 | extracted | 1.111 to 1.115 | 1.018 to 1.022 | 1.078 to 1.087 | 1.267 to 1.271 | 0.956 to 0.960 |
 | detector_hysteresis (project), V | 0.05 to 0.07 | extracted | 0.060 | 0.062 | 0.064 | 0.067 | 0.055 |
 | detector_peak_current (project), uA | at most 5 | extracted | 1.60 | 1.27 | 2.97 | 2.88 | 1.61 |
+| pd_entry_fall (project), ns | at most 5 | bank | 2.37 | 3.27 | 2.11 | 2.48 | 2.40 |
 | core_settled (project), V | at most 0.05 | bank | 37e-6 | 56e-6 | 59e-6 | 55e-6 | 34e-6 |
+| seq_isolation (project), VSSL joins to the substrate | 0 | routed | 0 | | | | |
+| seq_drc (project), Magic DRC errors with the deep n-well | 0 | routed | 0 | | | | |
 
 The energy row holds with only 1 % to spare at ff_hot; `doc/design_notes.md` says where the
 drawn channel's wiring takes it. The configurations of the drawn cells judge one row each on
-their own extraction, beside DRC and LVS: tpd_fall of one channel (1.307, 1.776 and 1.175 ns at
-tt, ss_hot and ff_hot, nominal) and the detector's trip (1.174, 1.082 and 1.148 V). The channel
-is 665 um2 with 84 fF of wiring, the detector 5601 um2 with 658 fF, most of it on its rails.
+their own extraction, beside DRC and LVS: tpd_fall of one channel and the detector's trip. The
+channel is 665 um2 and the detector 5601 um2. Three of the four planted faults are caught (a
+substrate tap on VSSL by LVS, a four-bit release count by logic_bench, and the core's mirror
+diode drawn 1:1 in both views by energy at ff_hot, 6.09 pJ). The fourth, MP8's gate on QC in the
+schematic alone, no longer reaches quiescent now that the bank simulates the extracted channel;
+it stays in as a listed miss, and LVS of ls_chan catches the same patch.
 
 The corners are those of the locked limits: tt (1.8 V, 5.0 V, 27 C), ss_hot (1.62 V, 4.5 V,
 85 C), ff_hot (1.98 V, 5.5 V, 85 C), snfp_cold (kit corner "fs", 1.62 V, 5.5 V, -40 C) and
 fnsp_hot (kit corner "sf", 1.98 V, 4.5 V, 85 C). The delay rows run at VDDL 1.62 V at every
-corner. Everything not yet built or met is listed in `signoff/pending`, which CI prints.
+corner. Everything not met is listed in `signoff/pending`, which CI prints.
 
 ## Benches
 
@@ -91,6 +102,10 @@ on known waveforms.
 | ramp | the bank, VDDL from 0 V in 10 us with PD and inputs high, then PD released | vout_max_v, t_follow_us |
 | bank | the bank, wake, then 100 cycles of a 50 MHz address pattern (`bench/pattern.inc`) | errors |
 | brownout | the bank running with PD low, VDDL down to 0 V and back in 10 us | t_release_ns |
+| pdentry | the bank after the wake, PD rising with seven outputs high and IN1 rising at the same instant | t_fall_ns, runt_v, runt_ns |
+| model (command, `model/characterise.tcl`) | the extracted channel on the chan stimulus over a VDDL and load grid, static currents and the det ramp, then the model in Icarus | delay_err_pct, tpd_rise_ns, tpd_fall_ns, e_cycle_pj |
+| logic (command, `bench/logic.tcl`) | `bench/logic_tb.sv` around the model, on the RTL and on the mapped netlist | failures |
+| flow (command, `flow/flow.tcl`) | the stock sky130hd OpenROAD flow of ls_seq, its deep n-well and the isolation check | violations, setup_slack_ns, hold_slack_ns, vssl_substrate_joins, dnwell_drc_errors |
 | split (`bench/split.toml`, outside CI) | the chan stimulus with the core and the driver on their own VDDH probes | core and driver energy, core charge per edge |
 
 ## Set-up
@@ -104,8 +119,9 @@ make test
 extracted layouts. `make test` builds every netlist and both layouts from source, runs the unit
 tests of the project's own measurements and scripts, and then runs `signoff run` on
 `signoff/ls_chan.toml`, `signoff/ls_det.toml` and `signoff/levelshift.toml`. All take the kit
-from `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` does the same as `make test` on a clean clone
-and prints `signoff/pending`. It took 534 s on eight cores for commit 266d216.
+from `$PDK_ROOT` (default `/opt/pdk`) and the flow from `$FLOW_HOME`. `.ci/run` runs `make test`
+on a clean clone, writes the datasheet from that run with `make datasheet`, and prints
+`signoff/pending`. It took 890 s on eight cores for commit 54fe1bc.
 
 ## Make targets
 
@@ -128,23 +144,31 @@ and prints `signoff/pending`. It took 534 s on eight cores for commit 266d216.
 
 ## Tools
 
-ngspice 45, xschem, Magic, Netgen, KLayout (through the sign-off), Yosys, Tcl 8.6 (tclsh and
-tcltest), Python with the klayout module (`$PYTHON_EXE`, for the plots only), GNU make and the
-SKY130 PDK under `$PDK_ROOT` are needed, and so is `signoff`, the sign-off command of this
-machine. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending`, which is where the project stands while
-the model, the logic bench and the sequencer's flow are still to be built.
+ngspice 45, xschem, Magic, Netgen, KLayout (through the sign-off), Yosys, Icarus Verilog 13,
+OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Tcl 8.6 with tcllib (tclsh, tcltest and
+json), GNU make and the SKY130 PDK under `$PDK_ROOT` are needed, and so is `signoff`, the sign-off
+command of this machine. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is listed in `signoff/pending`. The pictures need Python
+with the klayout module (`$PYTHON_EXE`, for the layouts), gnuplot (Debian's gnuplot-nox, for the
+curves) and rsvg-convert (Debian's librsvg2-bin, for the schematics); their make targets install
+the Debian packages when they are missing.
+
+The symbols in `xschem/` let a user place the macro in an xschem testbench: `ls_bank.sym`
+netlists as an instance of the `ls_bank` subcircuit of `spice/ls_bank.spice`, which needs
+`build/xschem/ls_chan.spice`, the `ls_det` subcircuit and the sequencer's netlist beside it.
+`xschem/xschemrc` puts the symbols on xschem's path.
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
-| xschem | leaf schematics, and `ls_det.tcl`, which writes the detector's |
+| xschem | leaf schematics, `ls_det.tcl`, which writes the detector's, the symbols, `xschemrc` and the SVG export script |
 | layout | the Magic scripts of the drawn cells, the boxes and vias they share (`geometry.tcl`), their pictures and `plot.py` |
 | spice | ls_chan and ls_bank |
 | rtl | ls_seq |
-| bench | ngspice decks, the address pattern and its generator, and `measure.tcl` |
-| flow | the synthesis script and the netlist writer |
+| model | the bank's real-number model, its committed tt tables and `characterise.tcl`, which makes them |
+| bench | ngspice decks, the address pattern and its generator, `measure.tcl`, the model's and the sequencer's Icarus testbenches |
+| flow | the synthesis script, the netlist writer, the OpenROAD configuration and script, the deep n-well and the isolation check |
 | signoff | the configurations (the bank, and one for each drawn cell), the locked limits copy and the pending list |
 | tests | unit tests, their cases and the planted fault patches |
-| doc | design review table and design notes |
+| doc | design review table, design notes, the datasheet and its generator, its curves (`plots/`) and the schematic pictures (`schematics/`) |

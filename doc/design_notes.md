@@ -200,6 +200,64 @@ netlists.
   the substrate, so a plain placement would short VSSL to VSSH. The sequencer is placed in a deep
   n-well on VDDL, and its VNB is simulated on VSSL.
 
+## Model
+
+`model/ls_bank.sv` follows the circuit: each output follows `IN & EN` after a delay interpolated
+over VDDL and load (rise and fall apart), the keepers give `OUT = core & REL`, the release channel
+carries `REL9 & EN` to REL with its own delay at 75 fF (eight REL inputs of about 7.5 fF from the
+extraction and 15 fF of bank wiring, an estimate), and VALID is set and cleared at the
+detector's two trips on the real VDDL. Each output edge draws its table's charge from VDDH, and
+static currents for an output high, low and released, or held, and for the detector, are
+integrated between events. The tables hold only at the VDDH of their corner.
+
+`model/characterise.tcl` (the model bench) runs one ngspice process on the extracted cells: the
+chan stimulus at VDDL 1.5, 1.7, 1.9 and 2.1 V with loads of 25, 100 and 200 fF, a reference run
+at the corner's own VDDL (never a grid point), the static currents and the det ramp. It then
+compiles the model against the tables it has just written (`iverilog -M` shows that no other
+tables file was read) and runs it on the chan stimulus. It takes about 55 s a corner.
+
+| Corner | Model rise / fall (ns) | Extracted rise / fall, nominal (ns) | delay_err_pct | Model energy (pJ) |
+|---|---|---|---|---|
+| tt | 1.075 / 1.313 | 1.070 / 1.307 | 0.47 | 4.81 |
+| ss_hot | 1.491 / 1.789 | 1.480 / 1.776 | 0.74 | 3.83 |
+| ff_hot | 1.012 / 1.177 | 1.010 / 1.175 | 0.23 | 5.97 |
+| snfp_cold | 1.090 / 1.382 | 1.077 / 1.364 | 1.31 | 5.80 |
+| fnsp_hot | 1.153 / 1.343 | 1.151 / 1.341 | 0.22 | 3.96 |
+
+These are from `signoff sim signoff/levelshift.toml model --corner C` and `chan --corner C
+--samples 0`, and the CI run of 54fe1bc gave the same model figures. The model's cycle energy is
+0.5 to 1 % above the chan bench's, because it holds the whole bank's static current, mostly the
+detector's bias.
+
+`make model` ran its record at two corners: 20,000 cycles of a random 50 MHz pattern (fixed
+seeds) with random power-downs through the model and the mapped sequencer. PD rises at any phase
+and falls at least 4 ns before a rising CLK edge, so the 18-edge wake is exact, and strobes within
+6 ns of a PD rise or a release are skipped.
+
+| Corner | Power-downs | Bits checked | Skipped | Failed | VDDH energy | Mean power |
+|---|---|---|---|---|---|---|
+| tt (`make model`) | 94 | 159,400 | 600 | 0 | 111.87 nJ over 402 us | 278.3 uW |
+| ff_hot (`make model CORNER=ff VDDL=1.98 VDDH=5.5 TEMP=85`) | 94 | 159,400 | 600 | 0 | 138.98 nJ | 345.7 uW |
+
+With the expected wake one edge short, the same record reports 676 failed bits, so the checker
+sees a wrong count.
+
+- **Icarus rejected the first draft.** It refuses array parameters, inout function ports and the
+  names `table` and `before`. The tables are written as `case` functions.
+- **The first rising edge drew no charge**, because Icarus missed the output's settling event at
+  time 0. Outputs now start low, where the keepers hold them.
+- **`make model ... TEMP=85` failed in iverilog.** Make exports TEMP to its recipes, and iverilog
+  took it for its scratch folder. The recipe unsets it.
+- **`signoff run ... --only faults` ran out of time.** Without spec results in the same run,
+  signoff reruns every row "clean" on one core for each fault, which passed its 60-minute limit.
+  In a whole run the spec results are reused, so faults are checked with `--only spec,faults`.
+
+The planted circuit fault draws the core's mirror diode MP1 at W 2.4 um in the schematic and in
+the layout alike, so LVS still matches and the 1:2 mirror becomes 1:1. On the extracted channel
+the energy at ff_hot rises from 5.933 to 6.093 pJ, over the 6 pJ of the energy row, and the
+model's tables move with it (model energy 5.974 to 6.134 pJ at ff_hot, model rise delay 1.075 to
+1.197 ns at tt).
+
 ## Sequencer flow and deep n-well
 
 `flow/flow.tcl` runs the stock sky130hd flow of OpenROAD-flow-scripts on `rtl/ls_seq.sv` at
@@ -315,12 +373,10 @@ do not arise, because the only resistors are the benches' source resistors.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 7f632e8 took 548 s of wall time on eight cores.
-The netlists, synthesis, both layouts and the unit tests take seconds. The two drawn cells'
-configurations take about 30 s together (DRC, LVS, extraction, their one row at three corners,
-and the two LVS faults of the channel). `signoff run signoff/levelshift.toml` takes the rest:
-495 s for the rows on the extracted cells, with 156 chan runs, 155 det runs and five runs each of
-the bank benches, and 27 s for the planted circuit fault, which reruns the idle bench at every
-corner and is now a listed miss. Before the cells were drawn the same run took 441 s (commit
-4116913). The run on commit 266d216, after the layout scripts began to share
-`layout/geometry.tcl` (the same GDS), took 534 s and gave the same figures.
+A whole `.ci/run` on a clean clone of commit 54fe1bc took 890 s of wall time on eight cores,
+with an empty HOME. `signoff run signoff/levelshift.toml` took 838 s for its rows: the extracted
+chan and det runs with their mismatch samples as before, the bank benches (now with pdentry) at
+five corners, the model bench at five corners (about 55 s each), the logic bench (3 s) and the
+flow (about 64 s), and 26 s for the three faults, whose rows reuse the main run's results. The
+drawn cells' two configurations take about 30 s together. The run of 266d216, before the model,
+the logic and the flow, took 534 s.
