@@ -378,5 +378,6 @@ with an empty HOME. `signoff run signoff/levelshift.toml` took 838 s for its row
 chan and det runs with their mismatch samples as before, the bank benches (now with pdentry) at
 five corners, the model bench at five corners (about 55 s each), the logic bench (3 s) and the
 flow (about 64 s), and 26 s for the three faults, whose rows reuse the main run's results. The
-drawn cells' two configurations take about 30 s together. The run of 266d216, before the model,
-the logic and the flow, took 534 s.
+drawn cells' two configurations take about 30 s together. A second run on commit 49b1c21, with
+no other work on the machine, gave the same figures in 642 s (591 s for the rows). The run of
+266d216, before the model, the logic and the flow, took 534 s.
