@@ -3,13 +3,14 @@ namespace import ::tcltest::*
 
 configure -tmpdir /tmp
 
-# cleanupTests clears the counts, so the hook keeps a running total.
+# cleanupTests clears the counts, so the hook keeps a running total. A skipped test counts as
+# failed, because a test that can't run is no pass.
 set passed 0
 set failed 0
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
     incr ::passed $numTests(Passed)
-    incr ::failed $numTests(Failed)
+    incr ::failed [expr {$numTests(Failed) + $numTests(Skipped)}]
 }
 
 # A test file that stops with an error counts as one failure.

@@ -7,8 +7,6 @@ namespace eval ::test_model {
     variable scratch [file join /tmp test_model.[pid]]
     uplevel #0 [list source [file join $here .. model characterise.tcl]]
 
-    testConstraint icarus [expr {[auto_execok iverilog] ne "" && [auto_execok vvp] ne ""}]
-
     proc near {value expected {tolerance 1e-6}} {
         expr {abs($value - $expected) <= $tolerance}
     }
@@ -129,7 +127,7 @@ namespace eval ::test_model {
         return [model::tables {test tt 1.8 5.0 27} $edges $idle {vtrip_rise 1.2 vtrip_fall 1.14 i_absent 0}]
     }
 
-    test icarus-interpolation {the model's delays and energy from its tables, off the VDDL grid} -constraints icarus -setup {
+    test icarus-interpolation {the model's delays and energy from its tables, off the VDDL grid} -setup {
         file mkdir $scratch
         set stream [open [file join $scratch ls_bank_tables.svh] w]
         puts -nonewline $stream [linear_tables]
@@ -142,7 +140,7 @@ namespace eval ::test_model {
         file delete -force $scratch
     } -result {1 1 1}
 
-    test icarus-no-tables {a folder without tables fails, and the committed ones are not taken} -constraints icarus -setup {
+    test icarus-no-tables {a folder without tables fails, and the committed ones are not taken} -setup {
         file mkdir $scratch
     } -body {
         model::run_icarus $scratch 1.8 5.0
