@@ -113,7 +113,7 @@ model: layout netlist rtl
 	@mkdir -p build/model
 	tables=($(MODEL_RUNS)/*/ls_bank_tables.svh); \
 	  test $${#tables[@]} -eq 1 -a -s "$${tables[0]}" || { echo "make model: no tables in $(MODEL_RUNS)"; exit 1; }; \
-	  env -u TEMP iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I $$(dirname $${tables[0]}) -o build/model/record.vvp \
+	  env -u TEMP iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I $$(dirname $${tables[0]}) -I bench -o build/model/record.vvp \
 	    model/ls_bank.sv build/ls_seq/ls_seq.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v bench/model_record.sv
 	echo "corner = $(corner_$(CORNER)), VDDL $(VDDL) V, VDDH $(VDDH) V, $(TEMP) C" > build/model/record.log
 	vvp -n build/model/record.vvp +vddl=$(VDDL) +vddh=$(VDDH) +cycles=$(RECORD_CYCLES) >> build/model/record.log

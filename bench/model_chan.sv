@@ -3,23 +3,7 @@
 
 module model_chan;
 
-    logic [7:0] in = '0;
-    logic       pd = 1'b1;
-    logic       clk = 1'b0;
-    real        vddl = 0.0;
-    real        vddh = 0.0;
-    wire  [7:0] out;
-
-    ls_bank #(.LOAD_FF(100)) dut (
-        .IN(in),
-        .PD(pd),
-        .CLK(clk),
-        .VDDL(vddl),
-        .VDDH(vddh),
-        .OUT(out)
-    );
-
-    always #25 clk = ~clk;
+    `include "model_harness.svh"
 
     // EDGES
     always @(in[0]) $display("%.4f in %b", $realtime, in[0]);

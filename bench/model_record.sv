@@ -8,23 +8,7 @@ module model_record;
     localparam real GUARD_NS  = 6.0;   // after a PD rise or a release
     localparam int  WAKE_EDGES = 18;   // two synchroniser stages and 16 counts
 
-    logic [7:0] in = '0;
-    logic       pd = 1'b1;
-    logic       clk = 1'b0;
-    real        vddl = 0.0;
-    real        vddh = 0.0;
-    wire  [7:0] out;
-
-    ls_bank #(.LOAD_FF(100)) dut (
-        .IN(in),
-        .PD(pd),
-        .CLK(clk),
-        .VDDL(vddl),
-        .VDDH(vddh),
-        .OUT(out)
-    );
-
-    always #25 clk = ~clk;
+    `include "model_harness.svh"
 
     // EXPECTED RELEASE
     // The bank follows its inputs from the 18th rising CLK edge after PD falls.

@@ -339,7 +339,7 @@ proc model::run_icarus {folder vdd vddh} {
     variable root
     set program [file join $folder model_chan.vvp]
     set depends [file join $folder depends.txt]
-    exec iverilog -g2012 -o $program -M $depends -I $folder \
+    exec iverilog -g2012 -o $program -M $depends -I $folder -I [file join $root bench] \
         [file join $root model ls_bank.sv] [file join $root rtl ls_seq.sv] [file join $root bench model_chan.sv] 2>@1
     # The tables must be this run's, never the committed copy.
     set stream [open $depends]
