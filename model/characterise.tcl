@@ -72,22 +72,11 @@ cpd out_pd 0 100f
 }]
 }
 
-# The det bench's slow VDDL ramp, up and down
+# The det bench's circuit, with its slow VDDL ramp up and down
 proc model::detector_deck {header netlist} {
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist] {model: detector trips and bias with VDDL absent
-.include "@HEADER@"
-.include "@NETLIST@"
-.param tstart=0.2m tfast=0.1m tslow=20m thold=1m
-vddl vddl 0 pwl(0 0 {tstart} 0 {tstart+tfast} 0.8 {tstart+tfast+tslow} {vdd}
-+ {tstart+tfast+tslow+thold} {vdd} {tstart+tfast+2*tslow+thold} 0.8
-+ {tstart+2*tfast+2*tslow+thold} 0 {2*tstart+2*tfast+2*tslow+thold} 0)
-vddh vddh_supply 0 {vddh}
-vsense vddh_supply vddh 0
-xdut valid validl vddl 0 vddh 0 ls_det
-cvalid valid 0 10f
-cvalidl validl 0 5f
-.end
-}]
+    variable root
+    return [join [list "model: detector trips and bias with VDDL absent" ".include \"$header\"" \
+        ".include \"$netlist\"" ".include \"[file join $root bench det_circuit.inc]\"" .end] \n]\n
 }
 
 # One control block runs every circuit in turn, so the models are read by one ngspice process.
