@@ -32,12 +32,13 @@ proc waves {bench corner} {
     return [measure::read_waves [lindex $found 0]]
 }
 
-proc write_columns {path columns {scales {}}} {
+# One scale for each column, such as 1e9 for a time in ns
+proc write_columns {path columns scales} {
     set file [open $path w]
     set count [llength [lindex $columns 0]]
     for {set row 0} {$row < $count} {incr row} {
         set line {}
-        foreach column $columns scale [lrange [concat $scales [lrepeat [llength $columns] 1]] 0 [llength $columns]-1] {
+        foreach column $columns scale $scales {
             lappend line [format %.6g [expr {[lindex $column $row] * $scale}]]
         }
         puts $file [join $line " "]
