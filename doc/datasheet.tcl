@@ -50,33 +50,23 @@ proc toml_value {text} {
 
 proc toml_tables {path name} {
     set tables {}
-    set current ""
+    set inside 0
     foreach line [split [slurp $path] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> table]} {
-            if {$current ne ""} {
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
                 lappend tables $current
             }
-            set current [expr {$table eq $name ? [dict create] : ""}]
-            set inside [expr {$table eq $name}]
-            continue
-        }
-        if {[regexp {^\[} $line]} {
-            if {$current ne ""} {
-                lappend tables $current
-            }
-            set current ""
-            set inside 0
-            continue
-        }
-        if {[info exists inside] && $inside && [regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            set inside [expr {$line eq "\[\[$name\]\]"}]
+            set current [dict create]
+        } elseif {$inside && [regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
             dict set current $key [toml_value $value]
         }
     }
-    if {$current ne ""} {
+    if {$inside} {
         lappend tables $current
     }
     return $tables
