@@ -32,8 +32,8 @@ and every bench simulates their extracted netlists (capacitance only).
 The full table, with the model, the logic and the flow, the power-down behaviour, the planted
 faults and the curves, is in the datasheet, [doc/datasheet.md](doc/datasheet.md), which
 `make datasheet` writes from the last sign-off run. The figures below come from one `.ci/run` on
-a clean clone of commit 54fe1bc (890 s), and a second on commit 49b1c21 gave the same figures
-(642 s, with no other work on the machine). Both ended SIGNOFF PASS for `signoff/ls_chan.toml` and
+a clean clone of commit 54fe1bc (890 s), and later runs on commits 49b1c21 (642 s) and b7807c6
+(617 s, with no other work on the machine) gave the same figures. All ended SIGNOFF PASS for `signoff/ls_chan.toml` and
 `signoff/ls_det.toml` and SIGNOFF OPEN for `signoff/levelshift.toml`, open only on the listed
 miss in `signoff/pending`. Every row of the specification and every project row is met.
 
@@ -122,7 +122,7 @@ tests of the project's own measurements and scripts, and then runs `signoff run`
 `signoff/ls_chan.toml`, `signoff/ls_det.toml` and `signoff/levelshift.toml`. All take the kit
 from `$PDK_ROOT` (default `/opt/pdk`) and the flow from `$FLOW_HOME`. `.ci/run` runs `make test`
 on a clean clone, writes the datasheet from that run with `make datasheet`, and prints
-`signoff/pending`. It took 642 s on eight cores for commit 49b1c21.
+`signoff/pending`. It took 617 s on eight cores for commit b7807c6.
 
 ## Make targets
 

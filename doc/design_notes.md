@@ -379,5 +379,6 @@ chan and det runs with their mismatch samples as before, the bank benches (now w
 five corners, the model bench at five corners (about 55 s each), the logic bench (3 s) and the
 flow (about 64 s), and 26 s for the three faults, whose rows reuse the main run's results. The
 drawn cells' two configurations take about 30 s together. A second run on commit 49b1c21, with
-no other work on the machine, gave the same figures in 642 s (591 s for the rows). The run of
+no other work on the machine, gave the same figures in 642 s (591 s for the rows), and one on
+b7807c6 the same again in 617 s. The run of
 266d216, before the model, the logic and the flow, took 534 s.
