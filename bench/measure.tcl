@@ -411,6 +411,58 @@ proc measure::settled {waves vdd vddh at_times} {
     return $worst
 }
 
+# POWER-UP
+
+# Largest value of each node while VDDL is below level, in V: VALID, and the highest of the
+# release line and every output.
+proc measure::below_vddl {waves level} {
+    set times [column $waves time]
+    set supply [column $waves v(vddl)]
+    set nodes [lsearch -all -inline -regexp [dict get $waves names] {^v\((\w+\.)?(rel|out\w*)\)$}]
+    if {$nodes eq {}} {
+        error "the waveform has no v(rel) or v(out...) vectors"
+    }
+    set valid [column $waves v(valid)]
+    set outputs [lmap node $nodes {column $waves $node}]
+    set valid_max -Inf
+    set out_max -Inf
+    for {set k 0} {$k < [llength $times]} {incr k} {
+        if {[lindex $supply $k] >= $level} {
+            continue
+        }
+        set valid_max [expr {max($valid_max, [lindex $valid $k])}]
+        foreach values $outputs {
+            set out_max [expr {max($out_max, [lindex $values $k])}]
+        }
+    }
+    if {$valid_max == -Inf} {
+        error "VDDL never lies below $level V"
+    }
+    return [list $valid_max $out_max]
+}
+
+# Highest VALIDL as a share of VDDL, in %, while VDDL is at least level and before VALID first
+# rises through half of VDDL, where the sequencer would read it high.
+proc measure::validl_early {waves level} {
+    set times [column $waves time]
+    set supply [column $waves v(vddl)]
+    set valid [column $waves v(valid)]
+    set validl [column $waves v(validl)]
+    set worst -Inf
+    foreach time $times vddl $supply valid_volts $valid validl_volts $validl {
+        if {$vddl >= $level && $valid_volts >= 0.5 * $vddl} {
+            if {$worst == -Inf} {
+                error "VALID is high as soon as VDDL reaches $level V"
+            }
+            return [expr {100.0 * $worst}]
+        }
+        if {$vddl >= $level} {
+            set worst [expr {max($worst, $validl_volts / $vddl)}]
+        }
+    }
+    error "VALID never rises through half of VDDL"
+}
+
 # COMMAND LINE
 
 proc measure::option {options name} {
@@ -449,14 +501,23 @@ proc measure::main {arguments} {
         }
         dict set options $name $value
     }
+    # The power-up benches write one file a case, which --file then matches as a pattern.
+    set cases [expr {$bench in {powerup together}}]
     if {[dict exists $options file]} {
         set path [dict get $options file]
     } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) $bench.txt]
+        set path [file join $::env(SIGNOFF_DIR) [expr {$cases ? "${bench}_*.txt" : "$bench.txt"}]]
     } else {
         error "missing --file"
     }
-    set waves [read_waves $path]
+    if {$cases} {
+        set paths [lsort [glob -nocomplain -- $path]]
+        if {$paths eq {}} {
+            error "no waveform file matches $path"
+        }
+    } else {
+        set waves [read_waves $path]
+    }
     set vdd [option $options vdd]
     set vddh [option $options vddh]
     switch -- $bench {
@@ -520,6 +581,21 @@ proc measure::main {arguments} {
             puts "t_fall_ns = [format %.6g $fall]"
             puts "runt_v = [format %.6g $runt_v]"
             puts "runt_ns = [format %.6g $runt_ns]"
+        }
+        powerup - together {
+            set level [option $options below]
+            foreach path $paths {
+                set waves [read_waves $path]
+                lassign [below_vddl $waves $level] valid_max out_max
+                puts "valid_max_v = [format %.6g $valid_max]"
+                puts "out_max_v = [format %.6g $out_max]"
+                puts stderr "[file tail $path]: VALID [format %.4g $valid_max] V, outputs [format %.4g $out_max] V"
+                if {[string match *_first_* [file tail $path]]} {
+                    set share [validl_early $waves $level]
+                    puts "validl_pct = [format %.6g $share]"
+                    puts stderr "[file tail $path]: VALIDL [format %.4g $share] % of VDDL"
+                }
+            }
         }
         default {
             error "no measurement for bench '$bench'"

@@ -1,0 +1,78 @@
+Power-up: VDDH ramps with VDDL absent or low, and VDDH after VDDL
+
+* The release channel and one address channel behind the detector. REL9, EN and IN follow
+* VDDL through 1 kOhm, as if the sequencer had already released, so a false VALID reaches OUT.
+
+* SUPPLIES
+* VDDL reaches vlow plus share times vdd at 5 us, and VDDH starts its ramp of tr at 10 us.
+.param vlow=0 share=0 tr=1u
+vvddl vddl 0 pwl(0 0 5u {vlow + share * vdd})
+vvddh vddh 0 pwl(0 0 10u 0 {10u+tr} {vddh})
+
+* SOURCES
+rrel9 vddl rel9 1k
+ren vddl en 1k
+rin vddl in 1k
+
+* DETECTOR AND CHANNELS
+xdet valid validl vddl 0 vddh 0 ls_det
+xrel rel9 en valid rel vddl 0 vddh 0 ls_chan
+xchan in en rel out vddl 0 vddh 0 ls_chan
+
+* LOADS
+* Seven more REL inputs of about 7.5 fF and 15 fF of wiring, the sequencer's clear, the output
+crel rel 0 67f
+cvalidl validl 0 5f
+cout out 0 100f
+
+* One file a case. measure.tcl reads VALID and the outputs while VDDL is below 0.9 V in every
+* case, and VALIDL against VDDL in the cases where VDDL comes first.
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+
+alterparam tr=1u
+reset
+tran 2n 20u
+wrdata powerup_absent_1u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+
+alterparam tr=10u
+reset
+tran 10n 40u
+wrdata powerup_absent_10u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+
+alterparam tr=100u
+reset
+tran 100n 200u
+wrdata powerup_absent_100u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+
+alterparam tr=1m
+reset
+tran 1u 1.2m
+wrdata powerup_absent_1m.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+
+alterparam vlow=0.8
+alterparam tr=1u
+reset
+tran 2n 20u
+wrdata powerup_low_1u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+
+alterparam tr=1m
+reset
+tran 1u 1.2m
+wrdata powerup_low_1m.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+
+alterparam vlow=0
+alterparam share=1
+alterparam tr=1u
+reset
+tran 2n 20u
+wrdata powerup_first_1u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+
+alterparam tr=1m
+reset
+tran 1u 1.2m
+wrdata powerup_first_1m.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+.endc
+.end
