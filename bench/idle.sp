@@ -44,12 +44,12 @@ cout7 out7 vssh 100f
 * Gear integration, because the trapezoidal rule rings by microamps on the long idle steps.
 .options method=gear
 
-* QC and QD by their names in the extracted channel, which is flat (xcore/qc becomes xcore_qc).
+* The core nodes by their names in the extracted channel, which is flat (xcore/qc becomes xcore_qc).
 .control
-save i(vsense) v(xbank.xch0.y) v(xbank.xch0.xcore_qc) v(xbank.xch0.xcore_qd)
+save i(vsense) v(xbank.xch0.y) v(xbank.xch0.xcore_qc) v(xbank.xch0.xcore_qd) v(xbank.xch0.xcore_qe)
 tran 0.5n 2u
 set wr_singlescale
 set wr_vecnames
-wrdata idle.txt v(xbank.xch0.y) v(xbank.xch0.xcore_qc) v(xbank.xch0.xcore_qd) i(vsense)
+wrdata idle.txt v(xbank.xch0.y) v(xbank.xch0.xcore_qc) v(xbank.xch0.xcore_qd) v(xbank.xch0.xcore_qe) i(vsense)
 .endc
 .end

@@ -56,7 +56,11 @@ proc measure::column {waves name} {
             return [dict get $waves columns [lindex $inner 0]]
         }
     }
-    error "the waveform has no vector $name (it has [lrange [dict get $waves names] 1 end])"
+    set names [lrange [dict get $waves names] 1 end]
+    if {[llength $names] > 12} {
+        set names "[lrange $names 0 11] ..."
+    }
+    error "the waveform has no vector $name (it has $names)"
 }
 
 # Each v(inX) with its v(outX), for the same suffix X.
@@ -463,6 +467,177 @@ proc measure::validl_early {waves level} {
     error "VALID never rises through half of VDDL"
 }
 
+# OXIDE STRESS
+
+# Lines of a SPICE file in lower case, with continuations joined and comments dropped.
+proc measure::spice_lines {path} {
+    if {![file readable $path]} {
+        error "no netlist $path"
+    }
+    set stream [open $path]
+    set text [string tolower [read $stream]]
+    close $stream
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {$lines eq {}} {
+                error "$path begins with a continuation"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# An instance line as its name, its nodes and its model: the last word before the parameters.
+proc measure::instance {line} {
+    set words [regsub -all {\s*=\s*} $line =]
+    set nodes {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {
+            break
+        }
+        lappend nodes $word
+    }
+    if {[llength $nodes] < 2} {
+        error "instance line with no model: '$line'"
+    }
+    return [list [lindex $words 0] [lrange $nodes 0 end-1] [lindex $nodes end]]
+}
+
+# Subcircuits of a netlist: for each name, its ports and its instance lines.
+proc measure::subcircuits {lines} {
+    set found [dict create]
+    set current ""
+    foreach line $lines {
+        if {[regexp {^\.subckt\s+(\S+)\s*(.*)$} $line -> name ports]} {
+            set current $name
+            dict set found $name ports [lmap port $ports {if {[string first = $port] >= 0} break; set port}]
+            dict set found $name elements {}
+        } elseif {[regexp {^\.ends} $line]} {
+            set current ""
+        } elseif {$current ne "" && [string index $line 0] eq "x"} {
+            dict with found $current {
+                lappend elements [instance $line]
+            }
+        }
+    }
+    return $found
+}
+
+# The thick-oxide devices under the deck's instances, as path, model and the vector of each
+# terminal (drain, gate, source, body). Nets inside an instance are named path.net, as ngspice
+# saves them, and ground is 0.
+proc measure::thick_devices {netlist deck} {
+    set cells [subcircuits [spice_lines $netlist]]
+    set devices {}
+    set top {}
+    set inside 0
+    foreach line [spice_lines $deck] {
+        if {[regexp {^\.(subckt|control)} $line]} {
+            set inside 1
+        } elseif {[regexp {^\.(ends|endc)} $line]} {
+            set inside 0
+        } elseif {!$inside && [string index $line 0] eq "x"} {
+            lappend top [instance $line]
+        }
+    }
+    set pending [lmap element $top {list "" {} $element}]
+    while {$pending ne {}} {
+        set pending [lassign $pending entry]
+        lassign $entry prefix map element
+        lassign $element name nodes model
+        set nets [lmap node $nodes {
+            if {$node eq "0"} {
+                set node
+            } elseif {[dict exists $map $node]} {
+                dict get $map $node
+            } else {
+                string cat $prefix $node
+            }
+        }]
+        if {[regexp {^sky130_fd_pr__[np]fet_g5v0d10v5$} $model]} {
+            if {[llength $nets] != 4} {
+                error "$prefix$name has [llength $nets] terminals, not four"
+            }
+            lappend devices [list $prefix$name $model $nets]
+        } elseif {[dict exists $cells $model]} {
+            set ports [dict get $cells $model ports]
+            if {[llength $ports] != [llength $nets]} {
+                error "$prefix$name gives $model [llength $nets] nodes for [llength $ports] ports"
+            }
+            set inner [dict create]
+            foreach port $ports net $nets {
+                dict set inner $port $net
+            }
+            foreach child [dict get $cells $model elements] {
+                lappend pending [list "$prefix$name." $inner $child]
+            }
+        }
+    }
+    if {$devices eq {}} {
+        error "no thick-oxide device under the deck's instances"
+    }
+    return $devices
+}
+
+# Largest gate-to-source, gate-to-drain or gate-to-body voltage of any device, in V, apart for the
+# times from settle after each input edge (static) and the rest (edges). Each also names its
+# device and terminal. The output must rest both high and low, so that both states are judged.
+proc measure::oxide {waves devices vdd vddh settle} {
+    set times [column $waves time]
+    set edges [crossings $times [column $waves in] [expr {0.5 * $vdd}] both]
+    if {$edges eq {}} {
+        error "the input never moves"
+    }
+    set output [column $waves out]
+    set quiet {}
+    set states {}
+    set edge_index 0
+    foreach time $times value $output {
+        while {$edge_index < [llength $edges] && [lindex $edges $edge_index] <= $time} {
+            incr edge_index
+        }
+        set still [expr {$edge_index > 0 && $time >= [lindex $edges $edge_index-1] + $settle}]
+        lappend quiet $still
+        if {$still} {
+            dict set states [level $value $vddh] 1
+        }
+    }
+    if {![dict exists $states 0] || ![dict exists $states 1]} {
+        error "the output does not rest both high and low [expr {$settle * 1e9}] ns after an edge"
+    }
+    set worst [dict create static {0.0 none} edge {0.0 none}]
+    foreach device $devices {
+        lassign $device name model nets
+        set voltages [lmap net $nets {
+            if {$net eq "0"} {
+                lrepeat [llength $times] 0.0
+            } else {
+                column $waves $net
+            }
+        }]
+        lassign $voltages drain gate source body
+        lassign $nets drain_net gate_net source_net body_net
+        foreach still $quiet vg $gate vd $drain vs $source vb $body {
+            set kind [expr {$still ? "static" : "edge"}]
+            foreach other [list $vs $vd $vb] terminal {source drain body} {
+                set stress [expr {abs($vg - $other)}]
+                if {$stress > [lindex [dict get $worst $kind] 0]} {
+                    dict set worst $kind [list $stress "$name (gate [set gate_net], $terminal [set ${terminal}_net])"]
+                }
+            }
+        }
+    }
+    return [list {*}[dict get $worst static] {*}[dict get $worst edge]]
+}
+
 # COMMAND LINE
 
 proc measure::option {options name} {
@@ -581,6 +756,19 @@ proc measure::main {arguments} {
             puts "t_fall_ns = [format %.6g $fall]"
             puts "runt_v = [format %.6g $runt_v]"
             puts "runt_ns = [format %.6g $runt_ns]"
+        }
+        oxide {
+            if {![info exists ::env(SIGNOFF_DIR)] && ![dict exists $options netlist]} {
+                error "missing --netlist"
+            }
+            set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+            set netlist [expr {[dict exists $options netlist] ? [dict get $options netlist] : [file join $folder cells.spice]}]
+            set deck [expr {[dict exists $options deck] ? [dict get $options deck] : [file join $folder run.sp]}]
+            set devices [thick_devices $netlist $deck]
+            lassign [oxide $waves $devices $vdd $vddh [option $options settle]] static static_where edge edge_where
+            puts "static_v = [format %.6g $static]"
+            puts "edge_v = [format %.6g $edge]"
+            puts stderr "[llength $devices] thick devices; static worst $static_where, at edges $edge_where"
         }
         powerup - together {
             set level [option $options below]

@@ -157,6 +157,70 @@ test pdentry-pd-falls {a PD that only falls gives no entry} -body {
     measure::pd_entry [case pdentry_no_entry] 1.8 5.0
 } -returnCodes error -match glob -result {PD never rises}
 
+# POWER-UP
+test powerup-below {VALID and the highest output while VDDL is below 0.9 V, nothing after} -body {
+    measure::below_vddl [case powerup] 0.9
+} -result {0.4 0.3}
+
+test powerup-below-swapped {OUT above REL gives the same highest output} -body {
+    measure::below_vddl [case powerup_swapped] 0.9
+} -result {0.4 0.3}
+
+test powerup-below-never {a run that never has VDDL below the level fails} -body {
+    measure::below_vddl [case powerup] 0.0
+} -returnCodes error -match glob -result {*never lies below*}
+
+test powerup-validl {VALIDL peaks at 10 % of VDDL before VALID rises} -body {
+    near [measure::validl_early [case powerup] 0.9] 10.0
+} -result 1
+
+test powerup-validl-swapped {the same peak earlier in the run} -body {
+    near [measure::validl_early [case powerup_swapped] 0.9] 10.0
+} -result 1
+
+test powerup-validl-stuck {a VALID that never rises fails} -body {
+    measure::validl_early [case powerup_stuck] 0.9
+} -returnCodes error -match glob -result {*never rises*}
+
+# OXIDE STRESS
+proc oxide_devices {{cells oxide_cells}} {
+    measure::thick_devices [file join $::here cases $cells.spice] [file join $::here cases oxide_deck.sp]
+}
+
+test oxide-devices {thick devices with their nets, the nested one included, the thin one left out} -body {
+    oxide_devices
+} -result {{xdut.x0 sky130_fd_pr__nfet_g5v0d10v5 {in xdut.g 0 0}} {xdut.x1 sky130_fd_pr__pfet_g5v0d10v5 {out xdut.g vddh vddh}} {xdut.xinner.x0 sky130_fd_pr__nfet_g5v0d10v5 {out xdut.g 0 0}}}
+
+test oxide-split {5.8 V at rest and a 6.5 V spike 10 ns after the edge} -body {
+    lmap value [measure::oxide [case oxide] [oxide_devices] 1.8 5.5 200e-9] {
+        expr {[string is double $value] ? [format %.4g $value] : $value}
+    }
+} -result {5.8 {xdut.x0 (gate xdut.g, source 0)} 6.5 {xdut.x0 (gate xdut.g, source 0)}}
+
+test oxide-swapped {the devices in the other order give the same worst} -body {
+    lrange [measure::oxide [case oxide] [oxide_devices oxide_cells_swapped] 1.8 5.5 200e-9] 0 1
+} -result {5.8 {xdut.x0 (gate xdut.g, source 0)}}
+
+test oxide-short-settle {with 5 ns of settling the spike counts as static} -body {
+    format %.4g [lindex [measure::oxide [case oxide] [oxide_devices] 1.8 5.5 5e-9] 0]
+} -result 6.5
+
+test oxide-one-state {an output that never rests low fails} -body {
+    measure::oxide [case oxide_stuck] [oxide_devices] 1.8 5.5 200e-9
+} -returnCodes error -match glob -result {*does not rest both high and low*}
+
+test oxide-missing-node {a terminal with no vector fails} -body {
+    measure::oxide [case bounce] [oxide_devices] 1.8 5.5 200e-9
+} -returnCodes error -match glob -result {*no vector*}
+
+test oxide-no-netlist {a missing netlist fails} -body {
+    measure::thick_devices [file join $here cases no_such.spice] [file join $here cases oxide_deck.sp]
+} -returnCodes error -match glob -result {*no netlist*}
+
+test oxide-no-device {a deck whose instances hold no thick device fails} -body {
+    measure::thick_devices [file join $here cases seq_cells.spice] [file join $here cases oxide_deck.sp]
+} -returnCodes error -match glob -result {*no thick-oxide device*}
+
 # BROKEN INPUT
 test input-missing {a missing file fails} -body {
     measure::read_waves [file join $here cases no_such_file.txt]
@@ -221,6 +285,27 @@ test command-idle {currents over their windows and the nodes at each window's st
 test command-pdentry {power-down entry as signoff reads it} -body {
     run_measure pdentry --file [file join $here cases measure_pdentry.txt] --vdd 1.8 --vddh 5.0
 } -result [list 0 "t_fall_ns = 3.775\nrunt_v = 4\nrunt_ns = 1.75"]
+
+test command-powerup {VALID and the outputs for each case, VALIDL only where VDDL comes first} -body {
+    set folder [makeDirectory powerup]
+    file copy -force [file join $here cases measure_powerup.txt] [file join $folder powerup_first_1u.txt]
+    file copy -force [file join $here cases measure_powerup_swapped.txt] [file join $folder powerup_absent_1u.txt]
+    set result [exec tclsh [file join $here .. bench measure.tcl] powerup --file [file join $folder powerup_*.txt] --vdd 1.8 --vddh 5.0 --below 0.9 2> /dev/null]
+    removeDirectory powerup
+    set result
+} -result "valid_max_v = 0.4\nout_max_v = 0.3\nvalid_max_v = 0.4\nout_max_v = 0.3\nvalidl_pct = 10"
+
+test command-powerup-none {no case file is a failure} -body {
+    lindex [run_measure powerup --file [file join $here cases no_such_*.txt] --vdd 1.8 --vddh 5.0 --below 0.9] 0
+} -result 1
+
+test command-oxide {static and edge stress as signoff reads them} -body {
+    exec tclsh [file join $here .. bench measure.tcl] oxide --file [file join $here cases measure_oxide.txt] --netlist [file join $here cases oxide_cells.spice] --deck [file join $here cases oxide_deck.sp] --vdd 1.8 --vddh 5.5 --settle 200e-9 2> /dev/null
+} -result "static_v = 5.8\nedge_v = 6.5"
+
+test command-oxide-no-settle {the settling time left out is a failure} -body {
+    lindex [run_measure oxide --file [file join $here cases measure_oxide.txt] --netlist [file join $here cases oxide_cells.spice] --deck [file join $here cases oxide_deck.sp] --vdd 1.8 --vddh 5.5] 0
+} -result 1
 
 test command-bad-window {a window that ends before it starts is a failure} -body {
     lindex [run_measure det --file [file join $here cases measure_det.txt] --vdd 1.8 --vddh 5.0 --absent 0.9e-3,0.1e-3 --present 8.2e-3,8.8e-3] 0

@@ -1,0 +1,28 @@
+Oxide stress: one channel held high and low after 50 MHz edges, REL from the detector
+
+* SUPPLIES
+vvddl vddl 0 {vdd}
+vvddh vddh 0 {vddh}
+
+* SOURCES
+* Three edges at 50 MHz, then the input held high for 2.25 us, three more edges, and held low.
+ven en_source 0 {vdd}
+ren en_source en 1k
+vin in_source 0 pwl(0 0 10n 0 10.2n {vdd} 20n {vdd} 20.2n 0 30n 0 30.2n {vdd}
++ 2.28u {vdd} 2.2802u 0 2.29u 0 2.2902u {vdd} 2.3u {vdd} 2.3002u 0)
+rin in_source in 1k
+
+* CHANNEL, DETECTOR AND LOADS
+xchan in en rel out vddl 0 vddh 0 ls_chan
+xdet rel validl vddl 0 vddh 0 ls_det
+cload out 0 100f
+cvalidl validl 0 5f
+
+* Every node, because measure.tcl finds each thick device's terminals in cells.spice.
+.control
+tran 1n 4.6u
+set wr_singlescale
+set wr_vecnames
+wrdata oxide.txt allv
+.endc
+.end
