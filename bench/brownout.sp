@@ -1,11 +1,13 @@
-Level-shifter bank: VDDL brown-out with PD low, then the ramp back and the wake
+Level-shifter bank: VDDL and VDDH brown-outs with PD low, each followed by the ramp back and the wake
 
 .include ../spice/ls_bank.spice
 
 * SUPPLIES
-* VDDL falls to 0 V over 0.5 us from 1.5 us, rests there 0.5 us, and ramps back in 10 us.
-vvddl vddl 0 pwl(0 {vdd} 1.5u {vdd} 2u 0 2.5u 0 12.5u {vdd})
-vvddh vddh 0 {vddh}
+* One supply falls to 0 V over 0.5 us from 1.5 us, rests there 0.5 us, and ramps back in 10 us,
+* VDDL in the first run and VDDH in the second. A share of 1 keeps a supply up.
+.param keep_vddl=0 keep_vddh=1
+vvddl vddl 0 pwl(0 {vdd} 1.5u {vdd} 2u {keep_vddl * vdd} 2.5u {keep_vddl * vdd} 12.5u {vdd})
+vvddh vddh 0 pwl(0 {vddh} 1.5u {vddh} 2u {keep_vddh * vddh} 2.5u {keep_vddh * vddh} 12.5u {vddh})
 vvssl vssl 0 0
 vvssh vssh 0 0
 
@@ -40,10 +42,16 @@ cout6 out6 vssh 100f
 cout7 out7 vssh 100f
 
 .control
-save v(xbank.valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-tran 1n 13.5u
 set wr_singlescale
 set wr_vecnames
-wrdata brownout.txt v(xbank.valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+save v(xbank.valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+tran 1n 13.5u
+wrdata brownout_vddl.txt v(xbank.valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+
+alterparam keep_vddl=1
+alterparam keep_vddh=0
+reset
+tran 1n 13.5u
+wrdata brownout_vddh.txt v(xbank.valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 .endc
 .end

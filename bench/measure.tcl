@@ -677,7 +677,7 @@ proc measure::main {arguments} {
         dict set options $name $value
     }
     # The power-up benches write one file a case, which --file then matches as a pattern.
-    set cases [expr {$bench in {powerup together}}]
+    set cases [expr {$bench in {powerup together brownout}}]
     if {[dict exists $options file]} {
         set path [dict get $options file]
     } elseif {[info exists ::env(SIGNOFF_DIR)]} {
@@ -749,7 +749,9 @@ proc measure::main {arguments} {
             puts "ipeak_ua = [format %.6g [peak_current $waves]]"
         }
         brownout {
-            puts "t_release_ns = [format %.6g [release $waves $vddh]]"
+            foreach path $paths {
+                puts "t_release_ns = [format %.6g [release [read_waves $path] $vddh]]"
+            }
         }
         pdentry {
             lassign [pd_entry $waves $vdd $vddh] fall runt_v runt_ns
@@ -782,6 +784,9 @@ proc measure::main {arguments} {
                     set share [validl_early $waves $level]
                     puts "validl_pct = [format %.6g $share]"
                     puts stderr "[file tail $path]: VALIDL [format %.4g $share] % of VDDL"
+                    lassign [window $options absent] from to
+                    set drawn [average [column $waves time] [column $waves i(vvddl)] $from $to]
+                    puts "ivddl_ua = [format %.6g [expr {abs($drawn) * 1e6}]]"
                 }
             }
         }

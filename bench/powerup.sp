@@ -26,53 +26,54 @@ cvalidl validl 0 5f
 cout out 0 100f
 
 * One file a case. measure.tcl reads VALID and the outputs while VDDL is below 0.9 V in every
-* case, and VALIDL against VDDL in the cases where VDDL comes first.
+* case, and in the cases where VDDL comes first VALIDL against VDDL and the VDDL current from
+* 6 to 9.5 us, while VDDH is still absent.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+save v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
 
 alterparam tr=1u
 reset
 tran 2n 20u
-wrdata powerup_absent_1u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+wrdata powerup_absent_1u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
 
 alterparam tr=10u
 reset
 tran 10n 40u
-wrdata powerup_absent_10u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+wrdata powerup_absent_10u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
 
 alterparam tr=100u
 reset
 tran 100n 200u
-wrdata powerup_absent_100u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+wrdata powerup_absent_100u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
 
 alterparam tr=1m
 reset
 tran 1u 1.2m
-wrdata powerup_absent_1m.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+wrdata powerup_absent_1m.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
 
 alterparam vlow=0.8
 alterparam tr=1u
 reset
 tran 2n 20u
-wrdata powerup_low_1u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+wrdata powerup_low_1u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
 
 alterparam tr=1m
 reset
 tran 1u 1.2m
-wrdata powerup_low_1m.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+wrdata powerup_low_1m.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
 
 alterparam vlow=0
 alterparam share=1
 alterparam tr=1u
 reset
 tran 2n 20u
-wrdata powerup_first_1u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+wrdata powerup_first_1u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
 
 alterparam tr=1m
 reset
 tran 1u 1.2m
-wrdata powerup_first_1m.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out)
+wrdata powerup_first_1m.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
 .endc
 .end

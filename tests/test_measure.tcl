@@ -290,14 +290,31 @@ test command-powerup {VALID and the outputs for each case, VALIDL only where VDD
     set folder [makeDirectory powerup]
     file copy -force [file join $here cases measure_powerup.txt] [file join $folder powerup_first_1u.txt]
     file copy -force [file join $here cases measure_powerup_swapped.txt] [file join $folder powerup_absent_1u.txt]
-    set result [exec tclsh [file join $here .. bench measure.tcl] powerup --file [file join $folder powerup_*.txt] --vdd 1.8 --vddh 5.0 --below 0.9 2> /dev/null]
+    set result [exec tclsh [file join $here .. bench measure.tcl] powerup --file [file join $folder powerup_*.txt] --vdd 1.8 --vddh 5.0 --below 0.9 --absent 3e-6,4e-6 2> /dev/null]
     removeDirectory powerup
     set result
-} -result "valid_max_v = 0.4\nout_max_v = 0.3\nvalid_max_v = 0.4\nout_max_v = 0.3\nvalidl_pct = 10"
+} -result "valid_max_v = 0.4\nout_max_v = 0.3\nvalid_max_v = 0.4\nout_max_v = 0.3\nvalidl_pct = 10\nivddl_ua = 2"
+
+test command-powerup-no-window {a VDDL-first case without its current window is a failure} -body {
+    set folder [makeDirectory powerup]
+    file copy -force [file join $here cases measure_powerup.txt] [file join $folder powerup_first_1u.txt]
+    set result [run_measure powerup --file [file join $folder powerup_*.txt] --vdd 1.8 --vddh 5.0 --below 0.9]
+    removeDirectory powerup
+    lindex $result 0
+} -result 1
 
 test command-powerup-none {no case file is a failure} -body {
-    lindex [run_measure powerup --file [file join $here cases no_such_*.txt] --vdd 1.8 --vddh 5.0 --below 0.9] 0
+    lindex [run_measure powerup --file [file join $here cases no_such_*.txt] --vdd 1.8 --vddh 5.0 --below 0.9 --absent 3e-6,4e-6] 0
 } -result 1
+
+test command-brownout {one release time for each brown-out} -body {
+    set folder [makeDirectory brownout]
+    file copy -force [file join $here cases measure_brownout.txt] [file join $folder brownout_vddl.txt]
+    file copy -force [file join $here cases measure_brownout_swapped.txt] [file join $folder brownout_vddh.txt]
+    set result [run_measure brownout --file [file join $folder brownout_*.txt] --vdd 1.8 --vddh 5.0]
+    removeDirectory brownout
+    set result
+} -result [list 0 "t_release_ns = 895\nt_release_ns = 895"]
 
 test command-oxide {static and edge stress as signoff reads them} -body {
     exec tclsh [file join $here .. bench measure.tcl] oxide --file [file join $here cases measure_oxide.txt] --netlist [file join $here cases oxide_cells.spice] --deck [file join $here cases oxide_deck.sp] --vdd 1.8 --vddh 5.5 --settle 200e-9 2> /dev/null
