@@ -167,7 +167,7 @@ proc source_text {figure netlists} {
     if {[lsort -unique $netlists] eq "configured"} {
         return "extracted"
     }
-    if {$bench in {idle bounce ramp bank brownout pdentry}} {
+    if {$bench in {idle bounce ramp bank brownout pdentry together}} {
         return "bank"
     }
     return [join [lsort -unique $netlists] ", "]
@@ -306,8 +306,42 @@ put "reach its output as a runt of up to [number [tcl::mathfunc::max {*}$runts]]
 put "[number [tcl::mathfunc::max {*}$widths]] ns, before it is forced low, so the pre-decoder must ignore the outputs"
 put "while PD is high. When PD falls, EN rises after two CLK edges and the keepers release 16 CLK"
 put "cycles later. Every output follows its input [number [tcl::mathfunc::min {*}$wake]] to [number [tcl::mathfunc::max {*}$wake]] us after PD is released"
-put "(row wake). A VDDL brown-out clears the sequencer in the same way through the detector (row"
-put "brownout_wake)."
+put "(row wake). A VDDL or a VDDH brown-out clears the sequencer in the same way through the detector"
+put "(row brownout_wake)."
+
+put
+put "## Power sequences"
+put
+set valid [concat [row_values powerup_valid] [row_values together_valid]]
+set outputs [concat [row_values powerup_outputs] [row_values together_outputs]]
+set validl [row_values powerup_validl]
+set absent [row_values vddh_absent_current]
+put "The supplies may come up in either order or together. While VDDL is below 0.9 V, VALID stays"
+put "below [number [tcl::mathfunc::max {*}$valid]] V and every output below [number [tcl::mathfunc::max {*}$outputs]] V on VDDH ramps of 1 us to 1 ms, with VDDL"
+put "absent, at 0.8 V or ramping with VDDH (rows powerup_valid, powerup_outputs, together_valid and"
+put "together_outputs, five corners). While VDDL is up and VDDH is absent, VALIDL stays below"
+put "[number [tcl::mathfunc::max {*}$validl]] % of VDDL until VALID rises (row powerup_validl), so the sequencer stays cleared, and"
+put "the detector and two channels draw at most [number [tcl::mathfunc::max {*}$absent]] uA from VDDL (row vddh_absent_current)."
+
+put
+put "## Gate-oxide stress"
+put
+set edges {}
+foreach log [glob -nocomplain $run/spec/oxide/*/post.log] {
+    if {![regexp -line {^edge_v = (\S+)$} [slurp $log] -> edge]} {
+        fail "$log has no edge_v"
+    }
+    lappend edges $edge
+}
+if {$edges eq {}} {
+    fail "the run holds no oxide logs"
+}
+set static [row_values oxide_static]
+put "Every thick-oxide device of the channel and the detector is rated 5.5 V across its gate. With"
+put "the output held high and then low for 2 us after 50 MHz edges, the largest gate-to-source,"
+put "gate-to-drain or gate-to-body voltage from 200 ns after the last edge is [number [tcl::mathfunc::max {*}$static]] V (row"
+put "oxide_static, five corners). At the edges it peaks at [number [tcl::mathfunc::min {*}$edges]] to [number [tcl::mathfunc::max {*}$edges]] V over the corners,"
+put "which the row does not judge."
 
 put
 put "## Model"
