@@ -49,6 +49,24 @@ set devices {
     MP35  p  0.42  20    R4      VSSH    R3
     MP36  p  0.42  20    NR      VSSH    R4
     MN14  n  2.55  20    VSSH    NR      VSSH
+    MP37  p  4     1     C1      C1      VDDH
+    MP38  p  4     1     PG      PG      C1
+    MP39  p  0.42  4     PG      PGB     VDDH
+    MP40  p  1.2   0.5   PGB     PG      VDDH
+    MP41  p  0.42  1     D       PG      VDDH
+    MN15  n  0.42  20    PG      PGB     VSSH
+    MN16  n  1     0.5   PGB     PG      VSSH
+    MN17  n  2.55  8     VSSH    PG      VSSH
+    MN18  n  2     0.5   PG      VSSH    VSSH
+    MN19  n  1     0.5   VALID   PGB     VSSH
+    MP42  p  0.42  1     HOLD    VALID   VDDL
+    MN20  n  0.42  20    HOLD    VALID   VSSH
+    MN21  n  1     0.5   VALIDL  HOLD    VSSL
+    MN24  n  1     0.5   VALIDL  NH      VSSL
+    MN25  n  2     1     VALIDL  VSSL    VSSL
+    MP43  p  1.5   0.5   NH      VDDH    VDDL
+    MN22  n  1     0.5   VALID   NH      VSSH
+    MN23  n  0.42  1     NH      VDDH    VSSH
 }
 
 # FLOORPLAN
@@ -63,11 +81,12 @@ set floorplan {
     rail  VSSH ptap
     row   threshold {MN6 MN5 MN4 MN3 MN2 MN1 MN14} {D VDDL NS4 VALID NR}
     rail  VSSH ptap
-    row   schmitt_n {MN8 MN7 MN10 MN11 MN12 MN13} {X S VALIDB VALID VALIDL YL VSSL D}
+    row   schmitt_n {MN8 MN7 MN10 MN11 MN12 MN13 MN25 MN21 MN24 MN20 MN22 MN23 MN19 MN16 MN15 MN18 MN17}
+          {PG VSSH PGB VDDH NH HOLD X S VALIDB YL VALID VALIDL VSSL D}
     rail  VDDL ntap
-    row   buffer_l {MP23} {VALIDB YL}
+    row   buffer_l {MP23 MP42 MP43} {VALIDB YL HOLD VALID NH VDDH}
     rail  VDDH ntap
-    row   schmitt_p {MP18 MP19 MP21 MP22} {Y S NT NB NR VALIDB VALID D}
+    row   schmitt_p {MP18 MP19 MP21 MP22 MP37 MP38 MP39 MP40 MP41} {PG C1 PGB Y S NT NB NR VALIDB VALID D}
     rail  VDDH ntap
     stack bias {{MP1 MP2 MP3 MP4 MP5 MP6 MP7 MP8 MP9} {MP10 MP11 MP12 MP13 MP14 MP15 MP16 MP17}
           {MP24 MP25 MP26} {MP27 MP28 MP29 MP30 MP31} {MP32 MP33 MP34 MP35 MP36}} {D VSSH NT NB NR}
