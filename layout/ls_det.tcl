@@ -55,7 +55,7 @@ set devices {
     MP40  p  1.2   0.5   PGB     PG      VDDH
     MP41  p  0.42  1     D       PG      VDDH
     MN15  n  0.42  20    PG      PGB     VSSH
-    MN16  n  1     0.5   PGB     PG      VSSH
+    MN16  n  2.5   0.5   PGB     PG      VSSH
     MN17  n  2.55  8     VSSH    PG      VSSH
     MN18  n  2     0.5   PG      VSSH    VSSH
     MN19  n  1     0.5   VALID   PGB     VSSH
