@@ -1,13 +1,16 @@
-Power-up: VDDH ramps with VDDL absent or low, and VDDH after VDDL
+Power-up: VDDH ramps and dips with VDDL absent or low, and VDDH after VDDL
 
 * The release channel and one address channel behind the detector. REL9, EN and IN follow
 * VDDL through 1 kOhm, as if the sequencer had already released, so a false VALID reaches OUT.
 
 * SUPPLIES
-* VDDL reaches vlow plus share times vdd at 5 us, and VDDH starts its ramp of tr at 10 us.
-.param vlow=0 share=0 tr=1u
+* VDDL reaches vlow plus share times vdd at 5 us, and VDDH starts its ramp of tr at 10 us. With
+* dip at 1, VDDH then falls to 0 V over 0.5 us 20 us after it is up, rests there 0.5 us and
+* comes back over back.
+.param vlow=0 share=0 tr=1u dip=0 back=1u
 vvddl vddl 0 pwl(0 0 5u {vlow + share * vdd})
-vvddh vddh 0 pwl(0 0 10u 0 {10u+tr} {vddh})
+vvddh vddh 0 pwl(0 0 10u 0 {10u+tr} {vddh} {30u+tr} {vddh} {30.5u+tr} {vddh*(1-dip)}
++ {31u+tr} {vddh*(1-dip)} {31u+tr+back} {vddh})
 
 * SOURCES
 rrel9 vddl rel9 1k
@@ -64,6 +67,31 @@ reset
 tran 1u 1.2m
 wrdata powerup_low_1m.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
 
+alterparam vlow=0
+alterparam dip=1
+alterparam tr=10u
+alterparam back=1u
+reset
+tran 5n 70u
+wrdata powerup_dip_absent_1u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+
+alterparam back=10u
+reset
+tran 5n 80u
+wrdata powerup_dip_absent_10u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+
+alterparam vlow=0.8
+alterparam back=1u
+reset
+tran 5n 70u
+wrdata powerup_dip_low_1u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+
+alterparam back=10u
+reset
+tran 5n 80u
+wrdata powerup_dip_low_10u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+
+alterparam dip=0
 alterparam vlow=0
 alterparam share=1
 alterparam tr=1u

@@ -139,6 +139,79 @@ narrower pair slowed the lift more than it saved.
   suggest. Right after the edge VALID stands at 0.70 to 0.77 of VDDH, from a run of the detector
   alone with its extracted wire loads as capacitors (schematic, outside the project).
 
+## Power sequences
+
+The supplies can come up in either order, together, or drop out one at a time. Three benches
+drive these from all-zero supplies on the extracted cells. `bench/powerup.sp` runs the detector
+with the release channel and one address channel behind it, with REL9, EN and IN following VDDL
+through 1 kOhm as if the sequencer had already released, so a false VALID reaches OUT. It ramps
+VDDH in 1 us, 10 us, 100 us and 1 ms with VDDL absent, in 1 us and 1 ms with VDDL at 0.8 V, and
+in 1 us and 1 ms after VDDL is up. `bench/together.sp` ramps both supplies together over 10 us
+and 1 ms on the whole bank with PD low. `bench/brownout.sp` drops VDDL and then VDDH to 0 V for
+0.5 us and ramps each back over 10 us with the bank running.
+
+- **VALID asserted with VDDL absent.** On the landed detector VALID reached 4.69, 3.76, 1.90 and
+  1.32 V on the 1 us, 10 us, 100 us and 1 ms VDDH ramps with VDDL at 0 V, and with VDDL at 0.8 V
+  the release channel passed it on and OUT reached 5.24 V (tt, extracted). On a fast ramp D lags
+  behind the bias stack's own distributed capacitance, and on a slow one the stack is too weak at
+  low VDDH to hold D up at all. With VDDL at 0.8 V the threshold stage sinks 25 to 32 nA at the
+  fast-N corners, which the stack only matches above a VDDH of 2.1 to 2.4 V, so the detector
+  reads "valid" at DC between VDDH 0.9 and 2.7 V (fnsp_hot). A 100 fF capacitor from VDDH to D
+  would carry only 0.5 nA on a 1 ms ramp, so no coupling can hold D, and a large one would slow
+  VALID's fall on a VDDL brown-out. The fix is a VDDH power-good latch. A chain of two diodes
+  (MP37, MP38) against a long NMOS (MN15) sets PG once VDDH passes 3.30 V (ff_hot) to 4.20 V
+  (snfp_cold) on a 10 ms ramp, extracted, and MP39 then latches it with no static current. While
+  PG is low, MP41 holds D at VDDH and MN19 holds VALID low. MN17 is a gate capacitor that keeps
+  PG low on a fast ramp.
+- **The latch set itself at fnsp_hot.** On a 10 ms ramp PGB's inverter leaked more through its
+  NMOS than the slow thick PMOS could supply, and the latch set at a VDDH of 0.6 to 0.7 V.
+  Weakening MN16, or a diode and bypass in its source, put the threshold out of reach. MN18, an
+  off NMOS whose leak holds PG low below about 1 V, fixed it.
+- **The threshold rose with longer diodes.** MP37 and MP38 went to L 1 um because risers 0.4 um
+  apart broke the metal2 and via2 spacing, which raised the threshold to 4.1 to 4.9 V. MN16 at
+  2.5 um brought it back to 3.3 to 4.2 V, about 0.9 V under the lowest VDDH of 4.5 V.
+- **VALIDL floated with VDDH absent.** With VDDL up and VDDH at 0 V, MN12 and MN13 are both off,
+  and VALIDL reached 15 to 25 % of VDDL before VALID rose (tt). NH, an inverter on VDDL whose
+  input is VDDH (MP43, MN23), is high only while VDDH is absent and holds VALID and VALIDL low
+  through MN22 and MN24. VALIDL also follows VALID less an NMOS threshold through MN13, which took
+  it to 15 to 20 % of VDDL at the fast-N corners as VALID crossed VDDL/2, so HOLD, an inverter on
+  VALID with a long NMOS (MN20), keeps MN21 on until VALID is well above VDDL/2. At snfp_cold the
+  PMOS-driven nodes of the VDDL side rise before any thick NMOS can clamp, and VALIDL reached 17 %
+  during the VDDL ramp. MN24, a weaker MP42, VALIDL's track beside VSSL and MN25, an off NMOS that
+  ties VALIDL to VSSL by its junction and overlap, brought it to 8.7 %.
+- **VALID floated with VDDH absent.** In the extraction VALID coupled up to 0.39 to 0.47 V from the
+  VDDL nodes while VDDH was 0 V. MN22 holds it.
+- **Gate stress on VSSL sources.** A gate on VDDH or VALID whose source is VSSL sees 5.8 V when
+  VSSL bounces to -0.3 V at VDDH 5.5 V. Every new NMOS with such a gate has its source on VSSH.
+- **PG and PGB coupled.** Neighbouring PG and PGB tracks held 13 fF, which lifted PG on the 1 us
+  ramps. The tracks were reordered.
+- **A clamp on VALID from the VDDL side** stopped VALID from ever rising against NR's starved
+  refill, and was dropped.
+
+The detector is now 121.7 by 61.5 um (7448 um2), from 118.5 by 47.6 um. Its rows barely moved
+(30 samples at snfp_cold and fnsp_hot, nominal elsewhere, `signoff sim signoff/levelshift.toml
+det`): the rising trip band is 1.333 to 1.340 V at snfp_cold and 1.010 to 1.016 V at fnsp_hot,
+the falling trip at least 0.954 V, the hysteresis 55.2 to 66.9 mV and the bias at most 0.395 uA.
+The absent-VDDL bias gains 1 to 2 nA at the hot corners from MN18. The nominal peak current at
+tt rose from 1.60 to 2.25 uA just before the VALID edge, and its cause is not isolated, although
+the highest sample (4.25 uA at snfp_cold) did not move. brownout_wake fell by 8 to 10 ns at four
+corners (lowest 870.5 ns).
+
+The latch re-arms only once VDDH falls below about 0.5 V. A VDDH dip that stops at 2 to 3 V with
+VDDL low, and the same dip with VDDL present, is not yet a bench case. The latch threshold was
+not run with mismatch samples, and no ramp slower than 1 ms is in the benches (one 10 ms ramp was
+run outside the project). The threshold sits above the 3.0 to 3.6 V of a read-level VDDH, so a
+read mode needs a lower one.
+
+- **Runs that start inside the hysteresis.** The chan bench starts from a DC solution, which
+  decides VALID. At VDDL 1.2 V and ss -40 C (a crossing of the notes below) 1.2 V lies between
+  the falling trip (1.159 V) and the rising one (1.214 V), so the earlier "0 errors at VDDL 1.2 V"
+  there came from the DC start. A copy of the chan deck that reaches 1.2 V by a 20 us ramp gives
+  REL at 0 V and the output held low when VDDL comes up from 0 V, and REL at VDDH with a shifting
+  output when it comes down from 1.62 V (extracted, outside CI). At tt the rising trip (1.171 to
+  1.176 V) lies below 1.2 V, and both ramps give REL high and a shifting output, so the stretch
+  row vddl_1v2 at tt does not rest on the DC start.
+
 ## Layout
 
 Both drawn cells are short Magic Tcl scripts that place the kit's own devices
@@ -362,7 +435,7 @@ row.
 
 | Bench | Condition | Figures (extracted) |
 |---|---|---|
-| chan | ss, -40 C, VDDL 1.62 V, VDDH 4.5 V | 1.209 / 1.546 ns, 3.74 pJ, dcd 0.337 ns, 0 errors at VDDL 1.2 V |
+| chan | ss, -40 C, VDDL 1.62 V, VDDH 4.5 V | 1.209 / 1.546 ns, 3.74 pJ, dcd 0.337 ns; at VDDL 1.2 V the DC start picked VALID (see Power sequences) |
 | chan | ff, 85 C, VDDL 1.62 V, VDDH 4.5 V | 1.225 / 1.403 ns, 3.89 pJ, dcd 0.178 ns |
 | det | ss, -40 C, VDDL 1.62 V, VDDH 4.5 V | trip 1.214 V, fall 1.159 V, hysteresis 55 mV, bias 0.22 uA, peak 1.52 uA |
 | det | ff, 85 C, VDDL 1.62 V, VDDH 4.5 V | trip 1.061 V, fall 1.005 V, hysteresis 56 mV, bias 0.18 uA, peak 1.91 uA |
