@@ -26,6 +26,7 @@ set sizes {
     core_MP7B pfet_g5v0d10v5  0.42  0.5   1
     core_MP8  pfet_g5v0d10v5  0.42  0.5   1
     core_MP9  pfet_g5v0d10v5  0.42  0.5   1
+    core_MP10 pfet_g5v0d10v5  0.42  2.0   1
     drv_MN1   nfet_g5v0d10v5  1.2   0.5   1
     drv_MN2   nfet_g5v0d10v5  1.2   0.5   1
     drv_MN3   nfet_g5v0d10v5  1.25  0.5   1
@@ -70,6 +71,7 @@ set pins {
     core_MP9  {VDDL Y QC}
     core_MP4  {Y QC QP}
     core_MP8  {QP QD VDDH}
+    core_MP10 {VDDH VDDL QE}
     core_MD3  {VDDH VDDH VDDH}
     core_MP7A {VDDH QE QC}
     core_MP6  {VDDH QE QE}
@@ -97,8 +99,8 @@ set floorplan {
     row  lv_n {8.4 in_MN1 in_MN2 in_MN3} {A EN AB IN}
     rail VSSH tap mvptap
     row  hv_n {drv_MN3 drv_MN2 drv_MN1 core_MN3 core_MN6 core_MN7 core_MN2 core_MN5 core_MN1 core_MN4}
-        {{NY AB QA} QC {Y A} {REL QE VDDL QP} {OUT QD}}
-    face hv_p {drv_MP3 drv_MP2 drv_MP1 core_MP5 core_MP3 core_MP9 core_MP4 core_MP8}
+        {{NY AB QA} QC {Y A} {REL QE} {OUT QD} QP VDDL}
+    face hv_p {drv_MP3 drv_MP2 drv_MP1 core_MP5 core_MP3 core_MP9 core_MP4 core_MP8 core_MP10}
     rail VDDH tap mvntap
     channel mirror {REL {QE QA} {QC QP}}
     face hv_m {core_MD3 core_MP7A core_MP6 core_MP7B core_MD4 core_MD1 core_MP2A core_MP1 core_MP2B core_MD2}

@@ -29,6 +29,8 @@ T {two minimum units, 1:2 lift of QC} 50 321 0 0 0.25 0.25 {}
 T {MP9} -80 349 0 0 0.25 0.25 {}
 T {QC to VDDL while Y is low, minimum so MN5 wins} 50 349 0 0 0.25 0.25 {}
 T {well on VDDH because QC is lifted above VDDL} 50 377 0 0 0.25 0.25 {}
+T {MP10} -80 405 0 0 0.25 0.25 {}
+T {returns QE to VDDH after Y's rise kicks it above, long so it barely slows the lift} 50 405 0 0 0.25 0.25 {}
 T {MN1} 720 125 0 0 0.25 0.25 {}
 T {VDDL gate drive, sized at slow-N} 850 125 0 0 0.25 0.25 {}
 T {MN4} 720 153 0 0 0.25 0.25 {}
@@ -60,6 +62,8 @@ C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 540 -320 0 1 {name=MP4 L=0.5 W=0.9 body=VDD
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1420 -320 0 0 {name=MP3 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1260 -460 0 0 {name=MP5 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1240 -460 0 0 {name=l2 lab=Y}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1160 -460 0 0 {name=MP10 L=2 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1140 -460 0 0 {name=l15 lab=VDDL}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1060 -460 0 0 {name=MP6 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 960 -460 0 1 {name=MP7A L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 800 -460 0 1 {name=MP7B L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -94,7 +98,9 @@ N 340 -540 520 -540 {}
 N 520 -540 780 -540 {}
 N 780 -540 940 -540 {}
 N 940 -540 1080 -540 {}
-N 1080 -540 1280 -540 {}
+N 1080 -540 1180 -540 {}
+N 1180 -540 1280 -540 {}
+N 1180 -540 1180 -490 {}
 N 1280 -540 1440 -540 {}
 N 0 -540 0 -490 {}
 N 180 -540 180 -490 {}
@@ -157,7 +163,9 @@ N 1010 -460 1010 -400 {}
 N 820 -460 820 -400 {}
 N 820 -400 1010 -400 {}
 N 1010 -400 1080 -400 {}
-N 1080 -400 1280 -400 {}
+N 1080 -400 1180 -400 {}
+N 1180 -400 1280 -400 {}
+N 1180 -430 1180 -400 {}
 N 1280 -430 1280 -400 {}
 N 1080 -430 1080 -400 {}
 N 1080 -400 1080 -210 {}
