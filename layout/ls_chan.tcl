@@ -22,11 +22,11 @@ set sizes {
     core_MP4  pfet_g5v0d10v5  0.9   0.5   1
     core_MP5  pfet_g5v0d10v5  0.42  0.5   1
     core_MP6  pfet_g5v0d10v5  0.42  0.5   1
-    core_MP7A pfet_g5v0d10v5  0.42  0.5   1
-    core_MP7B pfet_g5v0d10v5  0.42  0.5   1
+    core_MP7A pfet_g5v0d10v5  0.63  0.5   1
+    core_MP7B pfet_g5v0d10v5  0.63  0.5   1
     core_MP8  pfet_g5v0d10v5  0.42  0.5   1
     core_MP9  pfet_g5v0d10v5  0.42  0.5   1
-    core_MP10 pfet_g5v0d10v5  0.42  2.0   1
+    core_MP10 pfet_g5v0d10v5  0.42  3.0   1
     drv_MN1   nfet_g5v0d10v5  1.2   0.5   1
     drv_MN2   nfet_g5v0d10v5  1.2   0.5   1
     drv_MN3   nfet_g5v0d10v5  1.25  0.5   1
@@ -40,7 +40,6 @@ set dummies {
     core_MD1 core_MP2A
     core_MD2 core_MP2B
     core_MD3 core_MP7A
-    core_MD4 core_MP7B
 }
 
 # CONNECTIONS
@@ -76,7 +75,6 @@ set pins {
     core_MP7A {VDDH QE QC}
     core_MP6  {VDDH QE QE}
     core_MP7B {VDDH QE QC}
-    core_MD4  {VDDH VDDH VDDH}
     core_MD1  {VDDH VDDH VDDH}
     core_MP2A {VDDH QA QP}
     core_MP1  {VDDH QA QA}
@@ -99,11 +97,11 @@ set floorplan {
     row  lv_n {8.4 in_MN1 in_MN2 in_MN3} {A EN AB IN}
     rail VSSH tap mvptap
     row  hv_n {drv_MN3 drv_MN2 drv_MN1 core_MN3 core_MN6 core_MN7 core_MN2 core_MN5 core_MN1 core_MN4}
-        {{NY AB QA} QC {Y A} {REL QE} {OUT QD} QP VDDL}
-    face hv_p {drv_MP3 drv_MP2 drv_MP1 core_MP5 core_MP3 core_MP9 core_MP4 core_MP8 core_MP10}
+        {{NY AB QA} QC {Y A} {REL QE VDDL QP} {OUT QD}}
+    face hv_p {drv_MP3 drv_MP2 drv_MP1 core_MP5 core_MP3 core_MP9 core_MP4 core_MP8}
     rail VDDH tap mvntap
-    channel mirror {REL {QE QA} {QC QP}}
-    face hv_m {core_MD3 core_MP7A core_MP6 core_MP7B core_MD4 core_MD1 core_MP2A core_MP1 core_MP2B core_MD2}
+    channel mirror {REL VDDL {QC QP} {QE QA}}
+    face hv_m {core_MP10 core_MD3 core_MP7A core_MP6 core_MP7B core_MD1 core_MP2A core_MP1 core_MP2B core_MD2}
     rail VDDH tap mvntap
     gap 0.4
 }
@@ -136,7 +134,7 @@ set full_width {EN REL}
 
 # A, AB and QC climb at these pins, which keeps their tracks clear of Y's. The thin rows are
 # pushed right to meet A and AB there.
-set link_at {A 13.58 AB 9.29 QC 11.66}
+set link_at {A 13.58 AB 9.29 QC 11.66 VDDL 10.88}
 set port_order {IN EN REL OUT VDDL VSSL VDDH VSSH}
 
 # RULES

@@ -25,7 +25,7 @@ T {resets QE, minimum} 50 265 0 0 0.25 0.25 {}
 T {MP6} -80 293 0 0 0.25 0.25 {}
 T {auxiliary diode, minimum unit} 50 293 0 0 0.25 0.25 {}
 T {MP7A, MP7B} -80 321 0 0 0.25 0.25 {}
-T {two minimum units, 1:2 lift of QC} 50 321 0 0 0.25 0.25 {}
+T {two units, 1:3 with MP6, a faster lift for less diode charge} 50 321 0 0 0.25 0.25 {}
 T {MP9} -80 349 0 0 0.25 0.25 {}
 T {QC to VDDL while Y is low, minimum so MN5 wins} 50 349 0 0 0.25 0.25 {}
 T {well on VDDH because QC is lifted above VDDL} 50 377 0 0 0.25 0.25 {}
@@ -62,11 +62,11 @@ C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 540 -320 0 1 {name=MP4 L=0.5 W=0.9 body=VDD
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1420 -320 0 0 {name=MP3 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1260 -460 0 0 {name=MP5 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1240 -460 0 0 {name=l2 lab=Y}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1160 -460 0 0 {name=MP10 L=2 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1160 -460 0 0 {name=MP10 L=3 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1140 -460 0 0 {name=l15 lab=VDDL}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1060 -460 0 0 {name=MP6 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 960 -460 0 1 {name=MP7A L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 800 -460 0 1 {name=MP7B L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 960 -460 0 1 {name=MP7A L=0.5 W=0.63 body=VDDH nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 800 -460 0 1 {name=MP7B L=0.5 W=0.63 body=VDDH nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 720 -320 0 1 {name=MP9 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 740 -320 0 1 {name=l3 lab=Y}
 
