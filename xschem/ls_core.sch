@@ -25,14 +25,14 @@ T {resets QE, minimum} 50 265 0 0 0.25 0.25 {}
 T {MP6} -80 293 0 0 0.25 0.25 {}
 T {auxiliary diode, minimum unit} 50 293 0 0 0.25 0.25 {}
 T {MP7A, MP7B} -80 321 0 0 0.25 0.25 {}
-T {two units, 1:3 with MP6, a faster lift for less diode charge} 50 321 0 0 0.25 0.25 {}
+T {two units, about 1:3 with MP6, a faster lift for less diode charge} 50 321 0 0 0.25 0.25 {}
 T {MP9} -80 349 0 0 0.25 0.25 {}
 T {QC to VDDL while Y is low, minimum so MN5 wins} 50 349 0 0 0.25 0.25 {}
 T {well on VDDH because QC is lifted above VDDL} 50 377 0 0 0.25 0.25 {}
 T {MP10} -80 405 0 0 0.25 0.25 {}
 T {returns QE to VDDH after Y's rise kicks it above, long so it barely slows the lift} 50 405 0 0 0.25 0.25 {}
 T {MN1} 720 125 0 0 0.25 0.25 {}
-T {VDDL gate drive, sized at slow-N} 850 125 0 0 0.25 0.25 {}
+T {VDDL gate drive, narrowed to the rise delay at ss_hot} 850 125 0 0 0.25 0.25 {}
 T {MN4} 720 153 0 0 0.25 0.25 {}
 T {ends the branch once Y is high, small to cut mirror charge and QD load} 850 153 0 0 0.25 0.25 {}
 T {MN2} 720 181 0 0 0.25 0.25 {}
@@ -40,9 +40,9 @@ T {Y pull-down, beats MP8 through MP4, wide for the fall} 850 181 0 0 0.25 0.25 
 T {MN3} 720 209 0 0 0.25 0.25 {}
 T {weak, keeps the mirror on past mid-rail} 850 209 0 0 0.25 0.25 {}
 T {MN7} 720 237 0 0 0.25 0.25 {}
-T {VDDL gate drive, sets the lift rate} 850 237 0 0 0.25 0.25 {}
+T {VDDL gate drive, sets the lift rate, wide to make up for MN6} 850 237 0 0 0.25 0.25 {}
 T {MN6} 720 265 0 0 0.25 0.25 {}
-T {ends the lift once Y is low, full width for the lift current} 850 265 0 0 0.25 0.25 {}
+T {ends the lift once Y is low, narrow because it loads Y and its gate swings to VDDH} 850 265 0 0 0.25 0.25 {}
 T {MN5} 720 293 0 0 0.25 0.25 {}
 T {clears QC, overpowers MP9} 850 293 0 0 0.25 0.25 {}
 
@@ -65,20 +65,20 @@ C {lab_pin.sym} 1240 -460 0 0 {name=l2 lab=Y}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1160 -460 0 0 {name=MP10 L=3 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1140 -460 0 0 {name=l15 lab=VDDL}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1060 -460 0 0 {name=MP6 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 960 -460 0 1 {name=MP7A L=0.5 W=0.63 body=VDDH nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 800 -460 0 1 {name=MP7B L=0.5 W=0.63 body=VDDH nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 960 -460 0 1 {name=MP7A L=0.5 W=0.7 body=VDDH nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 800 -460 0 1 {name=MP7B L=0.5 W=0.7 body=VDDH nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 720 -320 0 1 {name=MP9 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 740 -320 0 1 {name=l3 lab=Y}
 
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} -20 -180 0 0 {name=MN1 L=0.5 W=2 body=VSSH nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} -20 -180 0 0 {name=MN1 L=0.5 W=1.5 body=VSSH nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} -20 -60 0 0 {name=MN4 L=0.5 W=0.6 body=VSSH nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -40 -60 0 0 {name=l4 lab=QD}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 540 -180 0 1 {name=MN2 L=0.5 W=1.5 body=VSSH nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1420 -180 0 0 {name=MN3 L=0.5 W=0.42 body=VSSH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1060 -180 0 0 {name=MN7 L=0.5 W=1.2 body=VSSH nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1060 -60 0 0 {name=MN6 L=0.5 W=1.2 body=VSSH nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1060 -180 0 0 {name=MN7 L=0.5 W=1.6 body=VSSH nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1060 -60 0 0 {name=MN6 L=0.5 W=0.6 body=VSSH nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1040 -60 0 0 {name=l5 lab=Y}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 760 -180 0 0 {name=MN5 L=0.5 W=1.2 body=VSSH nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 760 -180 0 0 {name=MN5 L=0.5 W=0.8 body=VSSH nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 740 -180 0 0 {name=l6 lab=A}
 
 C {lab_pin.sym} 1360 -250 0 0 {name=l7 lab=Y}
