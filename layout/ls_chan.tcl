@@ -11,13 +11,13 @@ set sizes {
     core_MN1  nfet_g5v0d10v5  1.5   0.5   1
     core_MN2  nfet_g5v0d10v5  1.5   0.5   1
     core_MN3  nfet_g5v0d10v5  0.42  0.5   1
-    core_MN4  nfet_g5v0d10v5  0.6   0.5   1
+    core_MN4  nfet_g5v0d10v5  0.42  0.5   1
     core_MN5  nfet_g5v0d10v5  0.8   0.5   1
     core_MN6  nfet_g5v0d10v5  0.6   0.5   1
     core_MN7  nfet_g5v0d10v5  1.6   0.5   1
     core_MP1  pfet_g5v0d10v5  1.2   0.5   1
-    core_MP2A pfet_g5v0d10v5  1.2   0.5   1
-    core_MP2B pfet_g5v0d10v5  1.2   0.5   1
+    core_MP2A pfet_g5v0d10v5  1.8   0.5   1
+    core_MP2B pfet_g5v0d10v5  1.8   0.5   1
     core_MP3  pfet_g5v0d10v5  0.42  0.5   1
     core_MP4  pfet_g5v0d10v5  0.9   0.5   1
     core_MP5  pfet_g5v0d10v5  0.42  0.5   1
@@ -29,10 +29,10 @@ set sizes {
     core_MP10 pfet_g5v0d10v5  0.42  3.0   1
     drv_MN1   nfet_g5v0d10v5  0.8   0.5   1
     drv_MN2   nfet_g5v0d10v5  1.6   0.5   1
-    drv_MN3   nfet_g5v0d10v5  1.1   0.5   1
+    drv_MN3   nfet_g5v0d10v5  1.0   0.5   1
     drv_MP1   pfet_g5v0d10v5  0.6   0.5   1
     drv_MP2   pfet_g5v0d10v5  0.42  0.5   1
-    drv_MP3   pfet_g5v0d10v5  2.2   0.5   1
+    drv_MP3   pfet_g5v0d10v5  2.0   0.5   1
 }
 
 # Dummies take the size of the device named after them.
@@ -123,7 +123,7 @@ set gate_lines {
 set shared_gates {
     {core_MN6 drv_MN1 core_MN3}
     {core_MN1 core_MN5}
-    {drv_MP1 core_MP5 core_MP3 core_MP9}
+    {core_MP5 drv_MP1 core_MP3 core_MP9}
 }
 set lines [concat [dict values $gate_lines] $shared_gates]
 

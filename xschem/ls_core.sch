@@ -13,7 +13,7 @@ T {SIZES} -80 80 0 0 0.3 0.3 {}
 T {MP1} -80 125 0 0 0.25 0.25 {}
 T {mirror diode} 50 125 0 0 0.25 0.25 {}
 T {MP2A, MP2B} -80 153 0 0 0.25 0.25 {}
-T {two units, 1:2 copy into Y} 50 153 0 0 0.25 0.25 {}
+T {two units, 1:3 copy into Y, so the diode conducts for less of the rise} 50 153 0 0 0.25 0.25 {}
 T {MP8} -80 181 0 0 0.25 0.25 {}
 T {holds Y high, minimum so MN2 wins} 50 181 0 0 0.25 0.25 {}
 T {MP4} -80 209 0 0 0.25 0.25 {}
@@ -54,8 +54,8 @@ C {iopin.sym} -60 -540 0 1 {name=p5 lab=VDDH}
 C {iopin.sym} -60 20 0 1 {name=p6 lab=VSSH}
 
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 20 -460 0 1 {name=MP1 L=0.5 W=1.2 body=VDDH nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 160 -460 0 0 {name=MP2A L=0.5 W=1.2 body=VDDH nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 320 -460 0 0 {name=MP2B L=0.5 W=1.2 body=VDDH nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 160 -460 0 0 {name=MP2A L=0.5 W=1.8 body=VDDH nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 320 -460 0 0 {name=MP2B L=0.5 W=1.8 body=VDDH nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 500 -460 0 0 {name=MP8 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 480 -460 0 0 {name=l1 lab=QD}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 540 -320 0 1 {name=MP4 L=0.5 W=0.9 body=VDDH nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -71,7 +71,7 @@ C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 720 -320 0 1 {name=MP9 L=0.5 W=0.42 body=VD
 C {lab_pin.sym} 740 -320 0 1 {name=l3 lab=Y}
 
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} -20 -180 0 0 {name=MN1 L=0.5 W=1.5 body=VSSH nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} -20 -60 0 0 {name=MN4 L=0.5 W=0.6 body=VSSH nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} -20 -60 0 0 {name=MN4 L=0.5 W=0.42 body=VSSH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -40 -60 0 0 {name=l4 lab=QD}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 540 -180 0 1 {name=MN2 L=0.5 W=1.5 body=VSSH nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1420 -180 0 0 {name=MN3 L=0.5 W=0.42 body=VSSH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}

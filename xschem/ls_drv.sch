@@ -16,7 +16,7 @@ T {Y nearest NY, narrow to lighten Y} 760 -319 0 0 0.25 0.25 {}
 T {MN2} 640 -291 0 0 0.25 0.25 {}
 T {REL is static, so wide to keep the stack strong} 760 -291 0 0 0.25 0.25 {}
 T {MP3} 640 -263 0 0 0.25 0.25 {}
-T {about four times MP1, 100 fF rise} 760 -263 0 0 0.25 0.25 {}
+T {about three times MP1, 100 fF rise} 760 -263 0 0 0.25 0.25 {}
 T {MN3} 640 -235 0 0 0.25 0.25 {}
 T {100 fF fall, half of MP3} 760 -235 0 0 0.25 0.25 {}
 
@@ -30,8 +30,8 @@ C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 0 -320 0 0 {name=MP1 L=0.5 W=0.6 body=VDDH 
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 220 -320 0 0 {name=MP2 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 80 -180 0 0 {name=MN1 L=0.5 W=0.8 body=VSSH nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 80 -60 0 0 {name=MN2 L=0.5 W=1.6 body=VSSH nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 400 -320 0 0 {name=MP3 L=0.5 W=2.2 body=VDDH nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 400 -180 0 0 {name=MN3 L=0.5 W=1.1 body=VSSH nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 400 -320 0 0 {name=MP3 L=0.5 W=2 body=VDDH nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 400 -180 0 0 {name=MN3 L=0.5 W=1 body=VSSH nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 200 -320 0 0 {name=l1 lab=REL}
 C {lab_wire.sym} 100 -120 0 0 {name=l2 lab=STACK}
 C {lab_wire.sym} 340 -250 0 0 {name=l3 lab=NY}
