@@ -60,10 +60,10 @@ C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 500 -460 0 0 {name=MP8 L=0.5 W=0.42 body=VD
 C {lab_pin.sym} 480 -460 0 0 {name=l1 lab=QD}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 540 -320 0 1 {name=MP4 L=0.5 W=0.9 body=VDDH nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1420 -320 0 0 {name=MP3 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1260 -460 0 0 {name=MP5 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1240 -460 0 0 {name=l2 lab=Y}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1160 -460 0 0 {name=MP10 L=3 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1140 -460 0 0 {name=l15 lab=VDDL}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1360 -460 0 0 {name=MP5 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1340 -460 0 0 {name=l2 lab=Y}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1220 -460 0 0 {name=MP10 L=3 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1200 -460 0 0 {name=l15 lab=VDDL}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1060 -460 0 0 {name=MP6 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 960 -460 0 1 {name=MP7A L=0.5 W=0.7 body=VDDH nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 800 -460 0 1 {name=MP7B L=0.5 W=0.7 body=VDDH nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -98,10 +98,10 @@ N 340 -540 520 -540 {}
 N 520 -540 780 -540 {}
 N 780 -540 940 -540 {}
 N 940 -540 1080 -540 {}
-N 1080 -540 1180 -540 {}
-N 1180 -540 1280 -540 {}
-N 1180 -540 1180 -490 {}
-N 1280 -540 1440 -540 {}
+N 1080 -540 1240 -540 {}
+N 1240 -540 1380 -540 {}
+N 1240 -540 1240 -490 {}
+N 1380 -540 1440 -540 {}
 N 0 -540 0 -490 {}
 N 180 -540 180 -490 {}
 N 340 -540 340 -490 {}
@@ -109,7 +109,7 @@ N 520 -540 520 -490 {}
 N 780 -540 780 -490 {}
 N 940 -540 940 -490 {}
 N 1080 -540 1080 -490 {}
-N 1280 -540 1280 -490 {}
+N 1380 -540 1380 -490 {}
 N 1440 -540 1440 -350 {}
 
 N -60 20 0 20 {}
@@ -163,10 +163,10 @@ N 1010 -460 1010 -400 {}
 N 820 -460 820 -400 {}
 N 820 -400 1010 -400 {}
 N 1010 -400 1080 -400 {}
-N 1080 -400 1180 -400 {}
-N 1180 -400 1280 -400 {}
-N 1180 -430 1180 -400 {}
-N 1280 -430 1280 -400 {}
+N 1080 -400 1240 -400 {}
+N 1240 -400 1380 -400 {}
+N 1240 -430 1240 -400 {}
+N 1380 -430 1380 -400 {}
 N 1080 -430 1080 -400 {}
 N 1080 -400 1080 -210 {}
 N 1080 -150 1080 -90 {}
