@@ -6,7 +6,7 @@ S {}
 E {}
 T {WILSON-MIRROR SHIFTER CORE WITH AUXILIARY BRANCH} -80 -780 0 0 0.4 0.4 {}
 T {Modified level-up shifter with auxiliary circuit (level-shifter thesis, chapter 3, section 3.1, figures 3.1 and 3.2).} -80 -730 0 0 0.25 0.25 {}
-T {MP8 and MP9 hold Y and QC at a rail. MP5 resets the auxiliary mirror once Y is low.} -80 -700 0 0 0.25 0.25 {}
+T {MP8 and MN8 hold Y and QC at a rail. MP5 resets the auxiliary mirror once Y is low.} -80 -700 0 0 0.25 0.25 {}
 T {The VDDL-driven devices sit on top of each stack, so QA and QE never share charge with a discharged stack node.} -80 -670 0 0 0.25 0.25 {}
 T {Mirror halves are unit devices of one model bin.} -80 -640 0 0 0.25 0.25 {}
 T {SIZES} -80 80 0 0 0.3 0.3 {}
@@ -26,9 +26,9 @@ T {MP6} -80 293 0 0 0.25 0.25 {}
 T {auxiliary diode, minimum unit} 50 293 0 0 0.25 0.25 {}
 T {MP7A, MP7B} -80 321 0 0 0.25 0.25 {}
 T {two units, about 1:3 with MP6, a faster lift for less diode charge} 50 321 0 0 0.25 0.25 {}
-T {MP9} -80 349 0 0 0.25 0.25 {}
-T {QC to VDDL while Y is low, minimum so MN5 wins} 50 349 0 0 0.25 0.25 {}
-T {well on VDDH because QC is lifted above VDDL} 50 377 0 0 0.25 0.25 {}
+T {MN8} -80 349 0 0 0.25 0.25 {}
+T {QC to VDDL while Y is low, gated by QD, long so MN5 wins} 50 349 0 0 0.25 0.25 {}
+T {NMOS, so no junction joins VDDL to VDDH's well while VDDH is absent} 50 377 0 0 0.25 0.25 {}
 T {MP10} -80 405 0 0 0.25 0.25 {}
 T {returns QE to VDDH after Y's rise kicks it above, long so it barely slows the lift} 50 405 0 0 0.25 0.25 {}
 T {MN1} 720 125 0 0 0.25 0.25 {}
@@ -44,7 +44,7 @@ T {VDDL gate drive, sets the lift rate, wide to make up for MN6} 850 237 0 0 0.2
 T {MN6} 720 265 0 0 0.25 0.25 {}
 T {ends the lift once Y is low, narrow because it loads Y and its gate swings to VDDH} 850 265 0 0 0.25 0.25 {}
 T {MN5} 720 293 0 0 0.25 0.25 {}
-T {clears QC, overpowers MP9} 850 293 0 0 0.25 0.25 {}
+T {clears QC, overpowers MN8} 850 293 0 0 0.25 0.25 {}
 
 C {ipin.sym} -80 -180 0 0 {name=p1 lab=A}
 C {ipin.sym} 1000 -180 0 0 {name=p2 lab=AB}
@@ -67,8 +67,8 @@ C {lab_pin.sym} 1200 -460 0 0 {name=l15 lab=VDDL}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1060 -460 0 0 {name=MP6 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 960 -460 0 1 {name=MP7A L=0.5 W=0.7 body=VDDH nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 800 -460 0 1 {name=MP7B L=0.5 W=0.7 body=VDDH nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 720 -320 0 1 {name=MP9 L=0.5 W=0.42 body=VDDH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 740 -320 0 1 {name=l3 lab=Y}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 720 -320 0 1 {name=MN8 L=1 W=0.42 body=VSSH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 -320 0 1 {name=l3 lab=QD}
 
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} -20 -180 0 0 {name=MN1 L=0.5 W=1.5 body=VSSH nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} -20 -60 0 0 {name=MN4 L=0.5 W=0.42 body=VSSH nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
