@@ -1,4 +1,4 @@
-Oxide stress: one channel held high and low after 50 MHz edges, REL from the detector
+Oxide stress: one channel held high and low after 50 MHz edges, REL from the detector and the release channel
 
 * SUPPLIES
 vvddl vddl 0 {vdd}
@@ -12,9 +12,13 @@ vin in_source 0 pwl(0 0 10n 0 10.2n {vdd} 20n {vdd} 20.2n 0 30n 0 30.2n {vdd}
 + 2.28u {vdd} 2.2802u 0 2.29u 0 2.2902u {vdd} 2.3u {vdd} 2.3002u 0)
 rin in_source in 1k
 
-* CHANNEL, DETECTOR AND LOADS
+* DETECTOR, RELEASE CHANNEL, CHANNEL AND LOADS
+* REL comes from a release channel as in the bank. VALID driving REL inputs straight rests a
+* few millivolts above VDDH after each edge.
+xdet valid validl vddl 0 vddh 0 ls_det
+xrel en en valid rel vddl 0 vddh 0 ls_chan
 xchan in en rel out vddl 0 vddh 0 ls_chan
-xdet rel validl vddl 0 vddh 0 ls_det
+crel rel 0 67f
 cload out 0 100f
 cvalidl validl 0 5f
 
