@@ -15,6 +15,7 @@ set sizes {
     core_MN5  nfet_g5v0d10v5  0.8   0.5   1
     core_MN6  nfet_g5v0d10v5  0.6   0.5   1
     core_MN7  nfet_g5v0d10v5  1.6   0.5   1
+    core_MN8  nfet_g5v0d10v5  0.42  1.0   1
     core_MP1  pfet_g5v0d10v5  1.2   0.5   1
     core_MP2A pfet_g5v0d10v5  1.8   0.5   1
     core_MP2B pfet_g5v0d10v5  1.8   0.5   1
@@ -25,7 +26,6 @@ set sizes {
     core_MP7A pfet_g5v0d10v5  0.7   0.5   1
     core_MP7B pfet_g5v0d10v5  0.7   0.5   1
     core_MP8  pfet_g5v0d10v5  0.42  0.5   1
-    core_MP9  pfet_g5v0d10v5  0.42  0.5   1
     core_MP10 pfet_g5v0d10v5  0.42  3.0   1
     drv_MN1   nfet_g5v0d10v5  0.8   0.5   1
     drv_MN2   nfet_g5v0d10v5  1.6   0.5   1
@@ -62,12 +62,12 @@ set pins {
     core_MN5  {VSSH A QC}
     core_MN1  {QA A QN}
     core_MN4  {QN QD VSSH}
+    core_MN8  {QC QD VDDL}
     drv_MP3   {OUT NY VDDH}
     drv_MP2   {VDDH REL NY}
     drv_MP1   {NY Y VDDH}
     core_MP5  {VDDH Y QE}
     core_MP3  {VDDH Y QD}
-    core_MP9  {VDDL Y QC}
     core_MP4  {Y QC QP}
     core_MP8  {QP QD VDDH}
     core_MP10 {VDDH VDDL QE}
@@ -96,9 +96,9 @@ set floorplan {
     rail VSSL tap none
     row  lv_n {8.4 in_MN1 in_MN2 in_MN3} {A EN AB IN}
     rail VSSH tap mvptap
-    row  hv_n {drv_MN3 drv_MN2 drv_MN1 core_MN3 core_MN6 core_MN7 core_MN2 core_MN5 core_MN1 core_MN4}
+    row  hv_n {drv_MN3 drv_MN2 drv_MN1 core_MN3 core_MN6 core_MN7 core_MN2 core_MN5 core_MN1 core_MN4 core_MN8}
         {{NY AB QA} QC {Y A} {REL QE VDDL QP} {OUT QD}}
-    face hv_p {drv_MP3 drv_MP2 drv_MP1 core_MP5 core_MP3 core_MP9 core_MP4 core_MP8}
+    face hv_p {drv_MP3 drv_MP2 drv_MP1 core_MP5 core_MP3 core_MP4 core_MP8}
     rail VDDH tap mvntap
     channel mirror {REL VDDL {QC QP} {QE QA}}
     face hv_m {core_MP10 core_MD3 core_MP7A core_MP6 core_MP7B core_MD1 core_MP2A core_MP1 core_MP2B core_MD2}
@@ -123,7 +123,8 @@ set gate_lines {
 set shared_gates {
     {core_MN6 drv_MN1 core_MN3}
     {core_MN1 core_MN5}
-    {core_MP5 drv_MP1 core_MP3 core_MP9}
+    {core_MP5 drv_MP1 core_MP3}
+    {core_MN4 core_MN8}
 }
 set lines [concat [dict values $gate_lines] $shared_gates]
 
@@ -134,7 +135,7 @@ set full_width {EN REL}
 
 # A, AB and QC climb at these pins, which keeps their tracks clear of Y's. The thin rows are
 # pushed right to meet A and AB there.
-set link_at {A 13.58 AB 9.29 QC 11.66 VDDL 10.88}
+set link_at {A 13.58 AB 9.29 QP 13.46 VDDL 17.34}
 set port_order {IN EN REL OUT VDDL VSSL VDDH VSSH}
 
 # RULES
