@@ -133,8 +133,9 @@ set lines [concat [dict values $gate_lines] $shared_gates]
 set port_tracks {IN lv_n EN lv_p REL mirror OUT hv_n}
 set full_width {EN REL}
 
-# A, AB and QC climb at these pins, which keeps their tracks clear of Y's. The thin rows are
-# pushed right to meet A and AB there.
+# A and AB climb at these pins, which keeps their tracks clear of Y's. The thin rows are pushed
+# right to meet them there. QP climbs right of QC, which shares its track in the mirror
+# channel, and VDDL climbs at MN8 to keep its NMOS channel track clear of QE and QP.
 set link_at {A 13.58 AB 9.29 QP 13.46 VDDL 17.34}
 set port_order {IN EN REL OUT VDDL VSSL VDDH VSSH}
 
