@@ -588,23 +588,27 @@ proc measure::thick_devices {netlist deck} {
 }
 
 # Largest gate-to-source, gate-to-drain or gate-to-body voltage of any device, in V, apart for the
-# times from settle after each input edge (static) and the rest (edges). Each also names its
-# device and terminal. The output must rest both high and low, so that both states are judged.
+# times from settle after each input edge while the input still sits within 10 % of a rail
+# (static) and the rest (edges). The input's own next edge couples into the cell before it
+# crosses half of vdd, so that part belongs to the edge. Each also names its device and terminal.
+# The output must rest both high and low, so that both states are judged.
 proc measure::oxide {waves devices vdd vddh settle} {
     set times [column $waves time]
     set edges [crossings $times [column $waves in] [expr {0.5 * $vdd}] both]
     if {$edges eq {}} {
         error "the input never moves"
     }
+    set input [column $waves in]
     set output [column $waves out]
     set quiet {}
     set states {}
     set edge_index 0
-    foreach time $times value $output {
+    foreach time $times value $output in_volts $input {
         while {$edge_index < [llength $edges] && [lindex $edges $edge_index] <= $time} {
             incr edge_index
         }
-        set still [expr {$edge_index > 0 && $time >= [lindex $edges $edge_index-1] + $settle}]
+        set at_rail [expr {$in_volts < 0.1 * $vdd || $in_volts > 0.9 * $vdd}]
+        set still [expr {$at_rail && $edge_index > 0 && $time >= [lindex $edges $edge_index-1] + $settle}]
         lappend quiet $still
         if {$still} {
             dict set states [level $value $vddh] 1

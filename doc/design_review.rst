@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed by hand calculation from the kit's model files before any circuit was
 drawn, and a second reading of the plan and the specification added two cases (S1 and S2). A
-review of the first cut, measured with ``signoff sim`` on the landed netlists, added C1 to C3. Each
-finding below is closed by a change to the plan or the circuit, and each names the bench and
-figure, or the CI row, that covers it. Rows are those of ``signoff/levelshift.toml`` and the
-locked limits it includes.
+review of the first cut, measured with ``signoff sim`` on the landed netlists, added C1 to C3. A
+review of the signed-off bank drove the extracted cells through power sequences and stresses that
+no bench applied and added D1 to D7, and the power-up benches written for D1 and D3 found P1 and
+P2. Each finding below is closed by a change to the plan or the circuit, or says plainly that it
+is open, and each names the bench and figure, or the CI row, that covers it. Rows are those of
+``signoff/levelshift.toml`` and the locked limits it includes.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +128,74 @@ locked limits it includes.
      - minor
      - CLK runs through the whole address pattern.
      - bank.errors (function_tt and function) at every corner.
+   * - D1
+     - VDDH ramped from 0 V with VDDL at 0 V: VALID reached 4.69, 3.76, 1.90 and 1.32 V on 1 us,
+       10 us, 100 us and 1 ms ramps (tt, extracted), and with VDDL at 0.8 V the release channel
+       passed it on and OUT reached 5.24 V. The bias stack can't hold D up at low VDDH, and the
+       threshold stage reads "valid" at DC for VDDH between 0.9 and 2.7 V with VDDL at 0.8 V.
+     - serious
+     - A VDDH power-good latch in ls_det (MP37 to MP41, MN15 to MN19). Until VDDH passes 3.3 to
+       4.2 V, MP41 holds D at VDDH and MN19 holds VALID low. The latch draws no static current.
+     - powerup.valid_max_v and powerup.out_max_v (project rows powerup_valid and
+       powerup_outputs, eight ramp cases, five corners), together.valid_max_v and
+       together.out_max_v (together_valid, together_outputs, both supplies ramping with PD low,
+       whole bank). The planted fault ``tests/faults/mp37_gate_on_vssh.patch`` is caught by
+       powerup_valid.
+   * - D2
+     - With the output held high at snfp_cold, QE rested at 5.68 V (peak 5.77 V) while QC sat at
+       0 V, so MP7A, MP7B and MN7 carried 5.7 V across oxide rated 5.5 V.
+     - serious
+     - MP10, a long thick PMOS (L 3 um) from VDDH to QE with its gate on VDDL, returns QE to VDDH.
+       It draws no static current in either state and fights MN7 for 6.4 fC a cycle.
+     - oxide.static_v (project row oxide_static: every thick device of ls_chan and ls_det from
+       200 ns after the last edge, output held high and low, five corners), oxide.edge_v printed
+       in the datasheet, and QE in idle.core_rail_v (core_settled).
+   * - D3
+     - With VDDL up and VDDH at 0 V, VALIDL was undriven and reached 15 to 25 % of VDDL before
+       VALID rose (tt, extracted). After a VDDH brown-out the sequencer was never cleared, and the
+       outputs came back with VDDH.
+     - serious
+     - NH, an inverter on VDDL whose input is VDDH (MP43, MN23), holds VALID and VALIDL low
+       through MN22 and MN24 while VDDH is absent. HOLD (MP42, MN20) keeps MN21 on until VALID is
+       well above VDDL/2, and MN25 ties VALIDL to VSSL by its junction.
+     - powerup.validl_pct (powerup_validl, at most 10 %), and the VDDH brown-out case of
+       brownout.t_release_ns (brownout_wake).
+   * - D4
+     - The channel took 5.93 pJ a cycle at ff_hot against 6 pJ, and the nominal extraction models
+       no wiring variation.
+     - minor
+     - Three recorded attempts (design notes, Channel energy): the repaired core, then 1:3 mirrors,
+       narrower core and driver devices and a smaller stage 2, gave 5.64 pJ at ff_hot and
+       5.48 pJ at snfp_cold, under 5.0 pJ at the other corners. The 5.0 pJ goal is not met.
+     - chan.e_cycle_pj against 6 pJ (energy) and against 5.0 pJ (project row energy_margin,
+       pending with its best figure).
+   * - D5
+     - The bounce bench moves the inputs, PD and CLK with the bouncing rails and stops CLK before
+       the steps, so its excursion is microvolts.
+     - minor
+     - Not yet repaired. It belongs with the drawn bank.
+     - None yet.
+   * - D6
+     - The VDDL 1.2 V figures at ss -40 C sat between the falling and rising trips, where the DC
+       start decided VALID.
+     - minor
+     - The design notes say what decides the state. Reached from 0 V, 1.2 V is under the rising
+       trip and the detector holds, and reached from 1.62 V the channel shifts. At tt both give
+       VALID, because 1.2 V lies above the rising trip.
+     - A copy of the chan deck with VDDL ramped from below and from above, at tt and at ss -40 C
+       (outside CI), recorded in ``doc/design_notes.md``.
+   * - D7
+     - The model's reference sits at 100 fF, a grid point of its own tables, so only VDDL
+       interpolation is tested.
+     - minor
+     - Not yet repaired. It belongs with the model's VDDH axis.
+     - None yet.
+   * - P1
+     - MP9's source at VDDL sat in the VDDH n-well. With VDDL up and VDDH held at 0 V, its
+       junction carried 0.8 mA a channel from VDDL into VDDH (1.58 mA for the detector and two
+       channels at tt, extracted).
+     - serious
+     - MN8, a thick NMOS gated by QD, returns QC to VDDL in MP9's place. Its junctions sit in the
+       substrate.
+     - powerup.ivddl_ua (project row vddh_absent_current, at most 1 uA, five corners).
+

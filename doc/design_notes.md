@@ -69,6 +69,64 @@ The narrower MN4 and MP3 cut QD's load and the mirror's conduction, and the smal
 units cut the lift. MN5 and MN6 stay wide, because against the drawn channel's QC and Y wiring a
 narrower pair slowed the lift more than it saved.
 
+## QE and the energy margin
+
+- **QE rested above VDDH.** With the output high, Y's rising edge kicks QE up through MP5, and
+  once MP5 and MP6 are off nothing returns it. At snfp_cold QE settled at 5.68 V and peaked at
+  5.77 V while QC sat at 0 V, so MP7A, MP7B and MN7 carried 5.7 V for as long as a row stayed
+  selected. MP10, a thick PMOS from VDDH to QE with its gate on VDDL (W 0.42 um, L 3 um), now
+  returns it. With Y low MP5 already holds QE at VDDH, and with Y high MP6 and MN7 are off, so it
+  carries no static current. It fights MN7 during the falling edge's lift for 6.4 fC a cycle at
+  ff_hot (about 35 fJ). A gate on QC fought hardest at the start of the lift, when QC is still at
+  0 V (schematic ss_hot fall 1.41 ns against 1.10 ns without a bleeder), L 1 um slowed the drawn
+  fall to 2.13 ns at ss_hot, and L 8 um added channel capacitance on QE.
+- **The bleeder at the end of the PMOS row** stretched QE and VDDL across the main channel and
+  needed seven tracks, which gave 6.11 pJ at ff_hot, a 2.02 ns fall at ss_hot and 0.61 ns of
+  duty-cycle distortion at snfp_cold. It moved into the mirror row, with VDDL and REL at the
+  bottom of the mirror channel, because a VDDL track beside QC added 1.5 fF to QC.
+- **The edges.** QE is still kicked by 0.11 to 0.14 V at each rise, QC undershoots to -0.22 to
+  -0.27 V when A's fall couples through MN5 before the lift starts, and Y overshoots by 6 to
+  35 mV. The worst edge stress is MP4's gate (QC) to its body, 5.72 to 5.74 V at the 5.5 V
+  corners. A narrower MN5 (0.8 um) cut the undershoot a little, and no cheap fix beyond it was
+  found. The row oxide_static judges the static state only, and the datasheet prints the edge
+  peaks.
+
+We made three attempts at the 5.0 pJ goal, each from the repaired core. Energies are extracted and
+nominal, delays are mean + 3 sigma over 30 samples at VDDL 1.62 V (`signoff sim
+signoff/levelshift.toml chan`), and the split is `make split` on the schematic.
+
+| Attempt | Change (W in um) | tt | ss_hot | ff_hot | snfp_cold | fnsp_hot | Wiring, fF | Worst delay, ns |
+|---|---|---|---|---|---|---|---|---|
+| before | landed channel | 4.78 | 3.81 | 5.93 | 5.74 | 3.94 | 83.9 | 1.82 |
+| D2 alone | MP10 at the end of the PMOS row | 4.93 | 3.93 | 6.11 | 5.98 | 4.07 | 88.9 | 2.02 nominal |
+| 1 | MP10 in the mirror row, QC mirror units 0.63 (1:3), one dummy between the mirrors | 4.83 | 3.85 | 6.00 | 5.81 | 3.99 | 95.3 | 1.829 |
+| 2 | MN6 0.6, MN1 1.5, MN5 0.8, MN7 1.6, QC mirror units 0.7, driver MN1 0.8 and MN2 1.6, stage 2 2.2/1.1 | 4.64 | 3.70 | 5.75 | 5.60 | 3.83 | 94.1 | 1.848 |
+| 3 | as 2, output mirror units 1.8 (1:3), MN4 0.42, stage 2 2.0/1.0, the Y gate line of the PMOS row rises at MP5 | 4.55 | 3.63 | 5.64 | 5.48 | 3.74 | 95.2 | 1.879 |
+
+| Attempt | Core / driver, pJ, tt | ss_hot | ff_hot | snfp_cold | fnsp_hot | Core charge at ff_hot, rise / fall, fC |
+|---|---|---|---|---|---|---|
+| 1 | 0.879 / 2.869 | 0.688 / 2.319 | 1.131 / 3.493 | 0.995 / 3.508 | 0.766 / 2.316 | 103.8 / 101.8 |
+| 2 | 0.780 / 2.816 | 0.611 / 2.276 | 1.002 / 3.424 | 0.889 / 3.438 | 0.680 / 2.274 | 87.1 / 95.0 |
+| 3 | 0.765 / 2.789 | 0.599 / 2.256 | 0.987 / 3.391 | 0.873 / 3.400 | 0.661 / 2.254 | 81.9 / 97.5 |
+
+Attempt 3 is kept. The 5.0 pJ goal is missed at ff_hot and snfp_cold after three attempts, so the
+project row energy_margin carries the three attempts as out of reach and stays pending with its
+best figure. The analysis behind that:
+
+- With every wiring capacitor removed, the attempt-1 netlist still takes 4.61 pJ at ff_hot, so
+  the devices alone leave 0.4 pJ for 95 fF of wiring.
+- The switching nets hold 37.8 fF of the wiring. Removing it net by net saves about 93 fJ a
+  cycle per fF on Y, 65 on QC, 59 on QD and 47 on QE, at ff_hot.
+- Of the 120 orders of the five track groups in the main channel, only the one in use passes the
+  rule that keeps risers from crossing, so this floorplan has no lighter wiring left. The energy
+  that was saved came from sizes.
+- At ff_hot a cycle draws 1025 fC from VDDH: stage 2's PMOS 586 (550 of it the 100 fF load), MP2A
+  and MP2B 121, the driver's MP1 73 (NY), MP7A and MP7B 70 (the lift), MP1 58, MP3 42 (QD), MP5
+  32, MP6 22, MP8 15 and MP10 6.
+
+A denser floorplan with the mirror rows folded into the facing rows is the remaining lever, and it
+needs a new cell outline.
+
 ## Detector
 
 - **Hysteresis too large.** With the Schmitt's feedback at L 4 um it added about 40 mV of its
