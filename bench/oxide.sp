@@ -22,6 +22,9 @@ crel rel 0 67f
 cload out 0 100f
 cvalidl validl 0 5f
 
+* Gear integration, because the trapezoidal rule rings by a millivolt a step on the long holds.
+.options method=gear
+
 * Every node, because measure.tcl finds each thick device's terminals in cells.spice.
 .control
 tran 1n 4.6u
