@@ -67,6 +67,8 @@ set devices {
     MP43  p  1.5   0.5   NH      VDDH    VDDL
     MN22  n  1     0.5   VALID   NH      VSSH
     MN23  n  0.42  1     NH      VDDH    VSSH
+    MN26  n  2     0.5   PG      NH      VSSH
+    MP44  p  4     4.4   VDDH    D       VDDH
 }
 
 # FLOORPLAN
@@ -81,12 +83,12 @@ set floorplan {
     rail  VSSH ptap
     row   threshold {MN6 MN5 MN4 MN3 MN2 MN1 MN14} {D VDDL NS4 VALID NR}
     rail  VSSH ptap
-    row   schmitt_n {MN8 MN7 MN10 MN11 MN12 MN13 MN25 MN21 MN24 MN20 MN22 MN23 MN19 MN16 MN15 MN18 MN17}
+    row   schmitt_n {MN8 MN7 MN10 MN11 MN12 MN13 MN25 MN21 MN24 MN20 MN22 MN23 MN19 MN16 MN15 MN18 MN26 MN17}
           {PG VSSH PGB VDDH NH HOLD X S VALIDB YL VALID VALIDL VSSL D}
     rail  VDDL ntap
     row   buffer_l {MP23 MP42 MP43} {VALIDB YL HOLD VALID NH VDDH}
     rail  VDDH ntap
-    row   schmitt_p {MP18 MP19 MP21 MP22 MP37 MP38 MP39 MP40 MP41} {PG C1 PGB Y S NT NB NR VALIDB VALID D}
+    row   schmitt_p {MP18 MP19 MP21 MP22 MP37 MP38 MP39 MP40 MP41 MP44} {PG C1 PGB Y S NT NB NR VALIDB VALID D}
     rail  VDDH ntap
     stack bias {{MP1 MP2 MP3 MP4 MP5 MP6 MP7 MP8 MP9} {MP10 MP11 MP12 MP13 MP14 MP15 MP16 MP17}
           {MP24 MP25 MP26} {MP27 MP28 MP29 MP30 MP31} {MP32 MP33 MP34 MP35 MP36}} {D VSSH NT NB NR}

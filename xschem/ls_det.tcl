@@ -129,6 +129,10 @@ set notes {
         {MP39 {latches PG at VDDH, so no current flows once set}}
         {{MP40, MN16} {PGB, fast enough to follow a 1 us ramp}}
         {MP41 {pulls D to VDDH faster than the bias stack can}}
+        {MN26 {empties PG while NH is high, so the latch re-arms on a dip}}
+        {{} {PG keeps about 0.65 V through the junctions otherwise}}
+        {MP44 {gate capacitor, lifts D with VDDH after a dip}}
+        {{} {the latch can't re-arm while VDDL is absent}}
         {MN19 {holds VALID low against junction coupling}}
         {{MP42, MN20} {HOLD, input VALID, NMOS on VSSH}}
         {{} {VSSL bounce would put 5.8 V across a VSSL-sourced gate}}
@@ -312,6 +316,12 @@ mos p MP41 2920 0 0.42 1 VDDH
 pins 2920 0 VDDH PG D
 mos n MN19 2920 2 1 0.5 VSSH
 pins 2920 2 VALID PGB VSSH
+
+# Re-arm after a VDDH dip
+mos n MN26 2480 6 2 0.5 VSSH
+pins 2480 6 PG NH VSSH
+mos p MP44 2920 4 4 4.4 VDDH
+pins 2920 4 VDDH D VDDH
 
 # VALIDL HOLD
 stack 3140 0 {
