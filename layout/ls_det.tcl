@@ -67,7 +67,7 @@ set devices {
     MP43  p  1.5   0.5   NH      VDDH    VDDL
     MN22  n  1     0.5   VALID   NH      VSSH
     MN23  n  0.42  1     NH      VDDH    VSSH
-    MN26  n  2     0.5   PG      NH      VSSH
+    MN26  n  0.42  0.5   PG      NH      VSSH
     MP44  p  4     4.4   VDDH    D       VDDH
 }
 
@@ -83,7 +83,7 @@ set floorplan {
     rail  VSSH ptap
     row   threshold {MN6 MN5 MN4 MN3 MN2 MN1 MN14} {D VDDL NS4 VALID NR}
     rail  VSSH ptap
-    row   schmitt_n {MN8 MN7 MN10 MN11 MN12 MN13 MN25 MN21 MN24 MN20 MN22 MN23 MN19 MN16 MN15 MN18 MN26 MN17}
+    row   schmitt_n {MN8 MN7 MN10 MN11 MN12 MN13 MN25 MN21 MN24 MN20 MN22 MN23 MN26 MN19 MN16 MN15 MN18 MN17}
           {PG VSSH PGB VDDH NH HOLD X S VALIDB YL VALID VALIDL VSSL D}
     rail  VDDL ntap
     row   buffer_l {MP23 MP42 MP43} {VALIDB YL HOLD VALID NH VDDH}

@@ -130,6 +130,7 @@ set notes {
         {{MP40, MN16} {PGB, fast enough to follow a 1 us ramp}}
         {MP41 {pulls D to VDDH faster than the bias stack can}}
         {MN26 {empties PG while NH is high, so the latch re-arms on a dip}}
+        {{} {narrow, because a heavier NH lets VALIDL rise at snfp_cold}}
         {{} {PG keeps about 0.65 V through the junctions otherwise}}
         {MP44 {gate capacitor, lifts D with VDDH after a dip}}
         {{} {the latch can't re-arm while VDDL is absent}}
@@ -318,7 +319,7 @@ mos n MN19 2920 2 1 0.5 VSSH
 pins 2920 2 VALID PGB VSSH
 
 # Re-arm after a VDDH dip
-mos n MN26 2480 6 2 0.5 VSSH
+mos n MN26 2480 6 0.42 0.5 VSSH
 pins 2480 6 PG NH VSSH
 mos p MP44 2920 4 4 4.4 VDDH
 pins 2920 4 VDDH D VDDH
