@@ -376,19 +376,36 @@ proc measure::pd_entry {waves vdd vddh} {
     return [list [expr {($last - $entry) * 1e9}] $runt_v $runt_ns]
 }
 
-# Time from the last rise of VALID to the first output rising through half of vddh after it, in ns.
+# Rises of values through half of the supply at that instant, where the supply is at least 1 V.
+proc measure::half_rises {times values supply} {
+    set margins [lmap value $values level $supply {expr {$value - 0.5 * $level}}]
+    return [lmap time [crossings $times $margins 0.0 rise] {
+        if {[value_at $times $supply $time] < 1.0} continue
+        set time
+    }]
+}
+
+# Time from the last rise of VALID to the first output rising after it, in ns, each through half
+# of VDDH. Where the waveform holds v(vddh) that is its value at the instant, because after a VDDH
+# brown-out VALID and the outputs follow VDDH up, and otherwise vddh.
 proc measure::release {waves vddh} {
     set times [column $waves time]
-    set half [expr {0.5 * $vddh}]
-    set valid [lindex [crossings $times [column $waves v(valid)] $half rise] end]
+    if {[lsearch -exact [dict get $waves names] v(vddh)] >= 0} {
+        set supply [column $waves v(vddh)]
+    } else {
+        set supply [lrepeat [llength $times] $vddh]
+    }
+    set valid [lindex [half_rises $times [column $waves v(valid)] $supply] end]
     if {$valid eq ""} {
         error "VALID never rises"
     }
     set first Inf
     foreach output [outputs $waves] {
-        set rise [lindex [crossings $times [column $waves $output] $half rise $valid] 0]
-        if {$rise ne ""} {
-            set first [expr {min($first, $rise)}]
+        foreach rise [half_rises $times [column $waves $output] $supply] {
+            if {$rise >= $valid} {
+                set first [expr {min($first, $rise)}]
+                break
+            }
         }
     }
     if {$first == Inf} {
@@ -588,9 +605,9 @@ proc measure::thick_devices {netlist deck} {
 }
 
 # Largest gate-to-source, gate-to-drain or gate-to-body voltage of any device, in V, apart for the
-# times from settle after each input edge while the input still sits within 10 % of a rail
-# (static) and the rest (edges). The input's own next edge couples into the cell before it
-# crosses half of vdd, so that part belongs to the edge. Each also names its device and terminal.
+# times from settle after each input edge while the input still sits within 1 % of a rail
+# (static) and the rest (edges). The input's own next edge couples into the cell as soon as it
+# moves, well before it crosses half of vdd, so that part belongs to the edge. Each also names its device and terminal.
 # The output must rest both high and low, so that both states are judged.
 proc measure::oxide {waves devices vdd vddh settle} {
     set times [column $waves time]
@@ -607,7 +624,7 @@ proc measure::oxide {waves devices vdd vddh settle} {
         while {$edge_index < [llength $edges] && [lindex $edges $edge_index] <= $time} {
             incr edge_index
         }
-        set at_rail [expr {$in_volts < 0.1 * $vdd || $in_volts > 0.9 * $vdd}]
+        set at_rail [expr {$in_volts < 0.01 * $vdd || $in_volts > 0.99 * $vdd}]
         set still [expr {$at_rail && $edge_index > 0 && $time >= [lindex $edges $edge_index-1] + $settle}]
         lappend quiet $still
         if {$still} {

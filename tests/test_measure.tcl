@@ -125,6 +125,10 @@ test release-first-swapped {the same with the outputs in the other order} -body 
     near [measure::release [case brownout_swapped] 5.0] 895 1e-3
 } -result 1
 
+test release-vddh {after a VDDH brown-out both rises are taken against VDDH at the instant} -body {
+    near [measure::release [case brownout_vddh] 5.0] [expr {(8.89e-6 + 20e-9 * 1.95 / 3.89 - (8e-6 + 10e-9 * 1.5 / 1.995)) * 1e9}] 1e-3
+} -result 1
+
 # IDLE NODES
 test settled-rails {nodes within 20 mV of 0, VDDL or VDDH} -body {
     near [measure::settled [case idle] 1.8 5.0 {1e-6 2e-6}] 0.02
