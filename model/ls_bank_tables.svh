@@ -6,9 +6,9 @@ localparam integer VDDL_POINTS = 4;
 localparam integer LOAD_POINTS = 3;
 
 // DETECTOR
-localparam real VTRIP_RISE = 1.17361;  // V
-localparam real VTRIP_FALL = 1.11325;  // V
-localparam real I_DET_ABSENT = 2.73725e-11;  // A
+localparam real VTRIP_RISE = 1.17385;  // V
+localparam real VTRIP_FALL = 1.1125;  // V
+localparam real I_DET_ABSENT = 6.2043e-11;  // A
 
 // GRID
 function automatic real vddl_point(input integer k);  // V
@@ -31,105 +31,105 @@ endfunction
 // CHANNEL DELAY AND VDDH CHARGE PER EDGE
 function automatic real tpd_rise_entry(input integer k, input integer j);  // ns
     case (k * LOAD_POINTS + j)
-        0: tpd_rise_entry = 1.03966;  // 1.5 V, 25 fF
-        1: tpd_rise_entry = 1.26099;  // 1.5 V, 100 fF
-        2: tpd_rise_entry = 1.56022;  // 1.5 V, 200 fF
-        3: tpd_rise_entry = 0.896965;  // 1.7 V, 25 fF
-        4: tpd_rise_entry = 1.11912;  // 1.7 V, 100 fF
-        5: tpd_rise_entry = 1.41907;  // 1.7 V, 200 fF
-        6: tpd_rise_entry = 0.807788;  // 1.9 V, 25 fF
-        7: tpd_rise_entry = 1.03045;  // 1.9 V, 100 fF
-        8: tpd_rise_entry = 1.33073;  // 1.9 V, 200 fF
-        9: tpd_rise_entry = 0.748695;  // 2.1 V, 25 fF
-        10: tpd_rise_entry = 0.971629;  // 2.1 V, 100 fF
-        11: tpd_rise_entry = 1.27207;  // 2.1 V, 200 fF
+        0: tpd_rise_entry = 1.22452;  // 1.5 V, 25 fF
+        1: tpd_rise_entry = 1.51017;  // 1.5 V, 100 fF
+        2: tpd_rise_entry = 1.89717;  // 1.5 V, 200 fF
+        3: tpd_rise_entry = 1.03836;  // 1.7 V, 25 fF
+        4: tpd_rise_entry = 1.32526;  // 1.7 V, 100 fF
+        5: tpd_rise_entry = 1.71284;  // 1.7 V, 200 fF
+        6: tpd_rise_entry = 0.919031;  // 1.9 V, 25 fF
+        7: tpd_rise_entry = 1.20663;  // 1.9 V, 100 fF
+        8: tpd_rise_entry = 1.59453;  // 1.9 V, 200 fF
+        9: tpd_rise_entry = 0.83548;  // 2.1 V, 25 fF
+        10: tpd_rise_entry = 1.12356;  // 2.1 V, 100 fF
+        11: tpd_rise_entry = 1.51166;  // 2.1 V, 200 fF
     endcase
 endfunction
 
 function automatic real tpd_fall_entry(input integer k, input integer j);  // ns
     case (k * LOAD_POINTS + j)
-        0: tpd_fall_entry = 1.28441;  // 1.5 V, 25 fF
-        1: tpd_fall_entry = 1.53647;  // 1.5 V, 100 fF
-        2: tpd_fall_entry = 1.85771;  // 1.5 V, 200 fF
-        3: tpd_fall_entry = 1.11315;  // 1.7 V, 25 fF
-        4: tpd_fall_entry = 1.36522;  // 1.7 V, 100 fF
-        5: tpd_fall_entry = 1.68648;  // 1.7 V, 200 fF
-        6: tpd_fall_entry = 1.00789;  // 1.9 V, 25 fF
-        7: tpd_fall_entry = 1.25994;  // 1.9 V, 100 fF
-        8: tpd_fall_entry = 1.58122;  // 1.9 V, 200 fF
-        9: tpd_fall_entry = 0.93721;  // 2.1 V, 25 fF
-        10: tpd_fall_entry = 1.18927;  // 2.1 V, 100 fF
-        11: tpd_fall_entry = 1.51055;  // 2.1 V, 200 fF
+        0: tpd_fall_entry = 1.29926;  // 1.5 V, 25 fF
+        1: tpd_fall_entry = 1.60386;  // 1.5 V, 100 fF
+        2: tpd_fall_entry = 2.00169;  // 1.5 V, 200 fF
+        3: tpd_fall_entry = 1.1038;  // 1.7 V, 25 fF
+        4: tpd_fall_entry = 1.40844;  // 1.7 V, 100 fF
+        5: tpd_fall_entry = 1.80628;  // 1.7 V, 200 fF
+        6: tpd_fall_entry = 0.987795;  // 1.9 V, 25 fF
+        7: tpd_fall_entry = 1.29245;  // 1.9 V, 100 fF
+        8: tpd_fall_entry = 1.6903;  // 1.9 V, 200 fF
+        9: tpd_fall_entry = 0.911312;  // 2.1 V, 25 fF
+        10: tpd_fall_entry = 1.21601;  // 2.1 V, 100 fF
+        11: tpd_fall_entry = 1.61386;  // 2.1 V, 200 fF
     endcase
 endfunction
 
 function automatic real q_rise_entry(input integer k, input integer j);  // C
     case (k * LOAD_POINTS + j)
-        0: q_rise_entry = 3.44095e-13;  // 1.5 V, 25 fF
-        1: q_rise_entry = 7.13561e-13;  // 1.5 V, 100 fF
-        2: q_rise_entry = 1.21184e-12;  // 1.5 V, 200 fF
-        3: q_rise_entry = 3.44627e-13;  // 1.7 V, 25 fF
-        4: q_rise_entry = 7.15203e-13;  // 1.7 V, 100 fF
-        5: q_rise_entry = 1.21392e-12;  // 1.7 V, 200 fF
-        6: q_rise_entry = 3.48795e-13;  // 1.9 V, 25 fF
-        7: q_rise_entry = 7.19945e-13;  // 1.9 V, 100 fF
-        8: q_rise_entry = 1.21887e-12;  // 1.9 V, 200 fF
-        9: q_rise_entry = 3.54699e-13;  // 2.1 V, 25 fF
-        10: q_rise_entry = 7.26152e-13;  // 2.1 V, 100 fF
-        11: q_rise_entry = 1.22519e-12;  // 2.1 V, 200 fF
+        0: q_rise_entry = 3.24561e-13;  // 1.5 V, 25 fF
+        1: q_rise_entry = 6.95998e-13;  // 1.5 V, 100 fF
+        2: q_rise_entry = 1.19507e-12;  // 1.5 V, 200 fF
+        3: q_rise_entry = 3.21632e-13;  // 1.7 V, 25 fF
+        4: q_rise_entry = 6.93868e-13;  // 1.7 V, 100 fF
+        5: q_rise_entry = 1.19321e-12;  // 1.7 V, 200 fF
+        6: q_rise_entry = 3.20898e-13;  // 1.9 V, 25 fF
+        7: q_rise_entry = 6.93584e-13;  // 1.9 V, 100 fF
+        8: q_rise_entry = 1.19306e-12;  // 1.9 V, 200 fF
+        9: q_rise_entry = 3.21311e-13;  // 2.1 V, 25 fF
+        10: q_rise_entry = 6.94291e-13;  // 2.1 V, 100 fF
+        11: q_rise_entry = 1.19386e-12;  // 2.1 V, 200 fF
     endcase
 endfunction
 
 function automatic real q_fall_entry(input integer k, input integer j);  // C
     case (k * LOAD_POINTS + j)
-        0: q_fall_entry = 2.31862e-13;  // 1.5 V, 25 fF
-        1: q_fall_entry = 2.28618e-13;  // 1.5 V, 100 fF
-        2: q_fall_entry = 2.27802e-13;  // 1.5 V, 200 fF
-        3: q_fall_entry = 2.3873e-13;  // 1.7 V, 25 fF
-        4: q_fall_entry = 2.35551e-13;  // 1.7 V, 100 fF
-        5: q_fall_entry = 2.34747e-13;  // 1.7 V, 200 fF
-        6: q_fall_entry = 2.44439e-13;  // 1.9 V, 25 fF
-        7: q_fall_entry = 2.41295e-13;  // 1.9 V, 100 fF
-        8: q_fall_entry = 2.40497e-13;  // 1.9 V, 200 fF
-        9: q_fall_entry = 2.48873e-13;  // 2.1 V, 25 fF
-        10: q_fall_entry = 2.45747e-13;  // 2.1 V, 100 fF
-        11: q_fall_entry = 2.44951e-13;  // 2.1 V, 200 fF
+        0: q_fall_entry = 2.30118e-13;  // 1.5 V, 25 fF
+        1: q_fall_entry = 2.28802e-13;  // 1.5 V, 100 fF
+        2: q_fall_entry = 2.28509e-13;  // 1.5 V, 200 fF
+        3: q_fall_entry = 2.33164e-13;  // 1.7 V, 25 fF
+        4: q_fall_entry = 2.3188e-13;  // 1.7 V, 100 fF
+        5: q_fall_entry = 2.31594e-13;  // 1.7 V, 200 fF
+        6: q_fall_entry = 2.35958e-13;  // 1.9 V, 25 fF
+        7: q_fall_entry = 2.34683e-13;  // 1.9 V, 100 fF
+        8: q_fall_entry = 2.34397e-13;  // 1.9 V, 200 fF
+        9: q_fall_entry = 2.37677e-13;  // 2.1 V, 25 fF
+        10: q_fall_entry = 2.36405e-13;  // 2.1 V, 100 fF
+        11: q_fall_entry = 2.36112e-13;  // 2.1 V, 200 fF
     endcase
 endfunction
 
 // STATIC VDDH CURRENT
 function automatic real i_high_entry(input integer k);  // A
     case (k)
-        0: i_high_entry = 4.83388e-10;
-        1: i_high_entry = 4.80794e-10;
-        2: i_high_entry = 4.79076e-10;
-        3: i_high_entry = 4.76525e-10;
+        0: i_high_entry = 4.2754e-10;
+        1: i_high_entry = 4.26177e-10;
+        2: i_high_entry = 4.25353e-10;
+        3: i_high_entry = 4.24867e-10;
     endcase
 endfunction
 
 function automatic real i_low_entry(input integer k);  // A
     case (k)
-        0: i_low_entry = 6.37378e-09;
-        1: i_low_entry = 5.84377e-09;
-        2: i_low_entry = 5.37607e-09;
-        3: i_low_entry = 4.95374e-09;
+        0: i_low_entry = 6.72881e-09;
+        1: i_low_entry = 6.18136e-09;
+        2: i_low_entry = 5.69465e-09;
+        3: i_low_entry = 5.26183e-09;
     endcase
 endfunction
 
 function automatic real i_pd_entry(input integer k);  // A
     case (k)
-        0: i_pd_entry = 1.56183e-10;
-        1: i_pd_entry = 1.47193e-10;
-        2: i_pd_entry = 1.38973e-10;
-        3: i_pd_entry = 1.3144e-10;
+        0: i_pd_entry = 1.37809e-10;
+        1: i_pd_entry = 1.30018e-10;
+        2: i_pd_entry = 1.23012e-10;
+        3: i_pd_entry = 1.16777e-10;
     endcase
 endfunction
 
 function automatic real i_det_entry(input integer k);  // A
     case (k)
-        0: i_det_entry = 2.41797e-07;
-        1: i_det_entry = 2.41871e-07;
-        2: i_det_entry = 2.41943e-07;
-        3: i_det_entry = 2.42016e-07;
+        0: i_det_entry = 2.41638e-07;
+        1: i_det_entry = 2.41669e-07;
+        2: i_det_entry = 2.41699e-07;
+        3: i_det_entry = 2.41729e-07;
     endcase
 endfunction
