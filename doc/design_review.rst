@@ -198,4 +198,23 @@ is open, and each names the bench and figure, or the CI row, that covers it. Row
      - MN8, a thick NMOS gated by QD, returns QC to VDDL in MP9's place. Its junctions sit in the
        substrate.
      - powerup.ivddl_ua (project row vddh_absent_current, at most 1 uA, five corners).
+   * - P2
+     - The power-good latch did not re-arm after a VDDH dip. With VDDH at 0 V for 0.5 us and back
+       over 1 us, VALID reached 4.08 V with VDDL absent, and with VDDL at 0.8 V OUT reached
+       5.31 V (tt, extracted). PG kept 0.65 to 0.73 V through the p+ junctions.
+     - serious
+     - MN26, gated by NH, empties PG while VDDL is up and VDDH absent. MP44, a gate capacitor from
+       VDDH to D, lifts D after a dip while VDDL is absent and the latch comes back set. Still
+       open: dips that stop at 1 V or 2 V with VDDL at 0.8 V and a 100 us return reach 3.1 to
+       3.2 V on VALID at fnsp_hot, which needs a VDDH under-voltage reset.
+     - The four dip cases of powerup.valid_max_v and powerup.out_max_v (powerup_valid,
+       powerup_outputs). The partial dips were run outside CI and are recorded in
+       ``doc/design_notes.md``.
+   * - P3
+     - On the ramp bench at snfp_cold the release count ran one edge short (REL9 15 edges after
+       EN), because the count's first stage takes EN at the edge that raises it.
+     - minor
+     - Not yet repaired. The flow times the sequencer only at its ss and ff views.
+     - ramp.t_follow_us (wake) and brownout.t_release_ns (brownout_wake) still hold at every
+       corner.
 

@@ -127,6 +127,19 @@ best figure. The analysis behind that:
 A denser floorplan with the mirror rows folded into the facing rows is the remaining lever, and it
 needs a new cell outline.
 
+- **MP9 joined VDDL to VDDH's well.** MP9 returned QC to VDDL from a p+ source at VDDL inside the
+  VDDH n-well. With VDDL up and VDDH held at 0 V that junction carried about 0.8 mA a channel from
+  VDDL into VDDH (1.58 mA for the detector and two channels on the power-up bench at tt). MN8, a
+  thick NMOS gated by QD (W 0.42 um, L 1 um), now does MP9's job, and its junctions sit in the
+  substrate. The VDDL current with VDDH absent is 0.002 uA at tt and 0.30 uA at ff_hot. On the
+  schematic of the landed core L 1 um cost 0.03 pJ at tt, L 0.5 um 0.07 pJ and L 2 um 0.05 pJ. On
+  the drawn channel it cost more, 0.02 to 0.19 pJ over the corners (5.74 pJ at ff_hot and 5.67 pJ
+  at snfp_cold), and 0.08 to 0.14 ns of rise delay, although the switching nets' wiring fell
+  (95.1 fF in all). MN8's gate sits at VDDH, so it fights MN5 harder at the start of a rise than
+  MP9 did, and it turns off a stage later, once QD falls. That reading was not tested on its own.
+  The channel is 23.25 by 32.78 um (756 um2), from 20.75 by 32.28 um, and MN8 ends the NMOS row
+  beside MN4, whose QD gate line it shares.
+
 ## Detector
 
 - **Hysteresis too large.** With the Schmitt's feedback at L 4 um it added about 40 mV of its
@@ -246,20 +259,37 @@ and 1 ms on the whole bank with PD low. `bench/brownout.sp` drops VDDL and then 
 - **A clamp on VALID from the VDDL side** stopped VALID from ever rising against NR's starved
   refill, and was dropped.
 
-The detector is now 121.7 by 61.5 um (7448 um2), from 118.5 by 47.6 um. Its rows barely moved
-(30 samples at snfp_cold and fnsp_hot, nominal elsewhere, `signoff sim signoff/levelshift.toml
-det`): the rising trip band is 1.333 to 1.340 V at snfp_cold and 1.010 to 1.016 V at fnsp_hot,
-the falling trip at least 0.954 V, the hysteresis 55.2 to 66.9 mV and the bias at most 0.395 uA.
-The absent-VDDL bias gains 1 to 2 nA at the hot corners from MN18. The nominal peak current at
-tt rose from 1.60 to 2.25 uA just before the VALID edge, and its cause is not isolated, although
-the highest sample (4.25 uA at snfp_cold) did not move. brownout_wake fell by 8 to 10 ns at four
-corners (lowest 870.5 ns).
+The detector is now 122.99 by 61.54 um (7527 um2), from 118.5 by 47.6 um. Its rows moved a
+little (`signoff sim signoff/levelshift.toml det`, 30 samples at every corner): the rising trip
+is 1.010 to 1.338 V over the corners and the falling trip at least 0.955 V (mean -/+ 3 sigma),
+the hysteresis 56.4 to 67.3 mV (66.9 mV before), the bias at most 0.395 uA and the highest peak in
+any sample 4.21 uA. The absent-VDDL bias gains 1 to 2 nA at the hot corners from MN18. The nominal
+peak current rose at tt from 1.60 to 1.73 uA and at snfp_cold from 2.88 to 3.52 uA, just before
+the VALID edge, and its cause is not isolated.
 
-The latch re-arms only once VDDH falls below about 0.5 V. A VDDH dip that stops at 2 to 3 V with
-VDDL low, and the same dip with VDDL present, is not yet a bench case. The latch threshold was
-not run with mismatch samples, and no ramp slower than 1 ms is in the benches (one 10 ms ramp was
-run outside the project). The threshold sits above the 3.0 to 3.6 V of a read-level VDDH, so a
-read mode needs a lower one.
+- **The latch did not re-arm after a VDDH dip.** With VDDH dropped to 0 V for 0.5 us and brought
+  back over 1 us, VALID reached 4.08 V with VDDL absent and 4.21 V with VDDL at 0.8 V, where OUT
+  reached 5.31 V (tt, extracted), and at ff_hot and fnsp_hot even a 10 us return failed. PG had
+  been latched at VDDH and fell only to 0.65 to 0.73 V through the p+ junctions into the n-well,
+  held there by MN17. On the return MP39, whose gate PGB sat at 0 V, turned on before MP40 could
+  raise PGB, so the latch came back "good" while D still sat near 0.8 V. Nothing powered from
+  VDDH alone can empty PG, because every node is clamped about a diode drop above the lowest
+  rail. A gate capacitor from VDDH to PGB did nothing, because MN16 is already on at 0.65 V, and
+  a weak MP39 (L 20 um) failed for the same reason. Two devices fix it. MN26 (W 0.42 um, L
+  0.5 um, gate NH) empties PG while VDDL is up and VDDH is absent, so the latch comes back reset.
+  With VDDL absent no supply can reset it, so MP44, a gate capacitor from VDDH to D (W 4 um,
+  L 4.4 um), lifts D with VDDH after the dip until the bias stack catches up, and VALID stays low
+  while the latch comes back set. MN26 first sat at the end of the row at W 2 um, which loaded NH
+  and took VALIDL to 11.3 % at snfp_cold, so it sits narrow beside MN23.
+
+The latch threshold was not run with mismatch samples, and no ramp slower than 1 ms is in the
+benches (one 10 ms ramp was run outside the project). The threshold sits above the 3.0 to 3.6 V of
+a read-level VDDH, so a read mode needs a lower one. Dips that stop at 1 V or 2 V were run outside
+the project at fnsp_hot (extracted). Every return passes with VDDL absent, and with VDDL at 0.8 V
+the 10 us returns pass. With VDDL at 0.8 V and a 100 us return they fail, with VALID at 3.17 V and
+OUT at 3.25 V (1 V dip) and 3.10 and 3.17 V (2 V dip), because NH never rises while VDDH stays at
+1 V or more, so the latch holds, and VDDL at 0.8 V pulls D down in the 0.9 to 2.7 V window. A VDDH
+under-voltage reset that clears the latch below about 2.7 V would close it. It is open.
 
 - **Runs that start inside the hysteresis.** The chan bench starts from a DC solution, which
   decides VALID. At VDDL 1.2 V and ss -40 C (a crossing of the notes below) 1.2 V lies between
@@ -424,6 +454,14 @@ threads.
 - The deep n-well also joins every cell's n-well, so VDDL reaches it through the cells' taps as
   well as through the ring. The isolation check can't show the ring's own contact; Magic DRC
   covers its geometry.
+
+- **The count runs one edge short at snfp_cold.** On the ramp bench with the redrawn channel,
+  REL9 rose 15 edges after EN at snfp_cold instead of 16, so the outputs followed PD's release
+  after 0.828 us there and after 0.877 to 0.879 us at the other corners (extracted channel and
+  detector, the sequencer from the kit's cell netlists). The count's first stage takes EN at the
+  same edge that EN rises, a hold race between the clock tree and EN's clock-to-output that the
+  flow's timing at ss and ff does not cover at the kit's fs models. The wake and brownout_wake
+  rows still hold, and the race is open.
 
 ## Logic bench
 
