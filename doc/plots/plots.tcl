@@ -7,12 +7,17 @@ set data build/plots
 set out doc/plots
 file mkdir $data
 
-# signoff sim prints one line a run ("chan tt vdd=1.2: errors=0, tpd_rise_ns=1.75, ...").
+# signoff sim prints one line a run ("chan tt vdd=1.2: errors=0, tpd_rise_ns=1.75, ..."). It also
+# exits non-zero when a row is missed, which the sign-off judges, so only a run without its figures
+# stops the plots.
 proc simulate {bench args} {
     set command [list signoff sim $::config $bench {*}$args --samples 0 -j 2]
     puts [join $command]
     if {[catch {exec {*}$command 2>@1} output]} {
-        error "signoff sim $bench failed:\n$output"
+        if {![regexp {^Not a sign-off} [lindex [split [string trim $output] \n] end]] ||
+            [regexp -line {not measured|exited with|ERROR} $output]} {
+            error "signoff sim $bench failed:\n$output"
+        }
     }
     lappend ::runs [join $command]
     return $output

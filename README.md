@@ -23,7 +23,7 @@ sky130_fd_sc_hd and simulated on the kit's cell netlists. The channel (`ls_chan`
 and the detector (`ls_det`) are drawn by short Magic scripts from the kit's device generators,
 and every bench simulates their extracted netlists (capacitance only).
 
-| ls_chan, 20.75 x 32.28 um | ls_det, 118.5 x 47.6 um |
+| ls_chan, 23.25 x 32.78 um | ls_det, 122.99 x 61.54 um |
 |---|---|
 | ![ls_chan](layout/ls_chan.png) | ![ls_det](layout/ls_det.png) |
 
@@ -102,8 +102,11 @@ on known waveforms.
 | bounce | the bank after the wake, 300 mV steps with 0.5 ns edges on VDDL and VSSL, alone, together and apart | excursion_v, false_edges |
 | ramp | the bank, VDDL from 0 V in 10 us with PD and inputs high, then PD released | vout_max_v, t_follow_us |
 | bank | the bank, wake, then 100 cycles of a 50 MHz address pattern (`bench/pattern.inc`) | errors |
-| brownout | the bank running with PD low, VDDL down to 0 V and back in 10 us | t_release_ns |
+| brownout | the bank running with PD low, VDDL and then VDDH down to 0 V and back in 10 us | t_release_ns (each) |
 | pdentry | the bank after the wake, PD rising with seven outputs high and IN1 rising at the same instant | t_fall_ns, runt_v, runt_ns |
+| powerup | ls_det with the release channel and one address channel, REL9, EN and IN following VDDL: VDDH ramps of 1 us to 1 ms and 0.5 us dips to 0 V with VDDL absent or at 0.8 V, and VDDH after VDDL | valid_max_v, out_max_v (each case), validl_pct, ivddl_ua (VDDL first) |
+| together | the bank with PD low, VDDL and VDDH ramping together over 10 us and 1 ms | valid_max_v, out_max_v |
+| oxide | one ls_chan behind a release channel and ls_det, output held high and low for 2.25 us after 50 MHz edges, every node saved | static_v, edge_v |
 | model (command, `model/characterise.tcl`) | the extracted channel on the chan stimulus over a VDDL and load grid, static currents and the det ramp, then the model in Icarus | delay_err_pct, tpd_rise_ns, tpd_fall_ns, e_cycle_pj |
 | logic (command, `bench/logic.tcl`) | `bench/logic_tb.sv` around the model, on the RTL and on the mapped netlist | failures |
 | flow (command, `flow/flow.tcl`) | the stock sky130hd OpenROAD flow of ls_seq, its deep n-well and the isolation check | violations, setup_slack_ns, hold_slack_ns, vssl_substrate_joins, dnwell_drc_errors |
