@@ -13,8 +13,11 @@ file mkdir $data
 proc simulate {bench args} {
     set command [list signoff sim $::config $bench {*}$args --samples 0 -j 2]
     puts [join $command]
-    if {[catch {exec {*}$command 2>@1} output]} {
-        if {![regexp {^Not a sign-off} [lindex [split [string trim $output] \n] end]] ||
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set status [dict get $options -errorcode]
+        regsub {\nchild process exited abnormally$} $output {} output
+        if {[lindex $status 0] ne "CHILDSTATUS" ||
+            ![regexp {^Not a sign-off} [lindex [split [string trim $output] \n] end]] ||
             [regexp -line {not measured|exited with|ERROR} $output]} {
             error "signoff sim $bench failed:\n$output"
         }
