@@ -525,20 +525,22 @@ bench uses Gear integration.
 The chan and det benches were run once on the extracted netlists at the crossings that the ranges
 allow, outside the locked corners, with no mismatch samples (`signoff sim signoff/levelshift.toml
 chan --corner ss_hot --at temp=-40 --samples 0`, and `--corner ff_hot --at temp=85 --at vdd=1.62
---at vddh=4.5`, the same for det). The chan figures are from commit d573f86 and the det figures
-from 7f632e8, whose detector change does not touch the channel's own devices. Every figure met its
-row.
+--at vddh=4.5`, the same for det), on commit e193761 with the redrawn channel and detector. Every
+figure met its row.
 
 | Bench | Condition | Figures (extracted) |
 |---|---|---|
-| chan | ss, -40 C, VDDL 1.62 V, VDDH 4.5 V | 1.209 / 1.546 ns, 3.74 pJ, dcd 0.337 ns; at VDDL 1.2 V the DC start picked VALID (see Power sequences) |
-| chan | ff, 85 C, VDDL 1.62 V, VDDH 4.5 V | 1.225 / 1.403 ns, 3.89 pJ, dcd 0.178 ns |
-| det | ss, -40 C, VDDL 1.62 V, VDDH 4.5 V | trip 1.214 V, fall 1.159 V, hysteresis 55 mV, bias 0.22 uA, peak 1.52 uA |
-| det | ff, 85 C, VDDL 1.62 V, VDDH 4.5 V | trip 1.061 V, fall 1.005 V, hysteresis 56 mV, bias 0.18 uA, peak 1.91 uA |
+| chan | ss, -40 C, VDDL 1.62 V, VDDH 4.5 V | 1.458 / 1.593 ns, 3.65 pJ, dcd 0.135 ns |
+| chan | ff, 85 C, VDDL 1.62 V, VDDH 4.5 V | 1.391 / 1.440 ns, 3.76 pJ, dcd 0.049 ns |
+| det | ss, -40 C, VDDL 1.62 V, VDDH 4.5 V | trip 1.214 V, fall 1.158 V, hysteresis 56 mV, bias 0.22 uA, peak 2.15 uA |
+| det | ff, 85 C, VDDL 1.62 V, VDDH 4.5 V | trip 1.061 V, fall 1.005 V, hysteresis 56 mV, bias 0.18 uA, peak 1.92 uA |
 
-The bank was last run at these crossings on the schematic, before the layout, with 0 wrong bits
-over 100 cycles at both. It was not rerun on the extracted netlists. Passives against transistors
-do not arise, because the only resistors are the benches' source resistors.
+At ss -40 C the chan bench at VDDL 1.2 V now gives 3 wrong levels, because its DC start now picks
+VALID low there. 1.2 V lies between the falling and rising trips, so either answer comes from the
+start and not from the design (see Power sequences). The bank was last run at these crossings on
+the schematic, before the layout, with 0 wrong bits over 100 cycles at both. It was not rerun on
+the extracted netlists. Passives against transistors do not arise, because the only resistors are
+the benches' source resistors.
 
 ## CI time
 
