@@ -317,9 +317,11 @@ set outputs [concat [row_values powerup_outputs] [row_values together_outputs]]
 set validl [row_values powerup_validl]
 set absent [row_values vddh_absent_current]
 put "The supplies may come up in either order or together. While VDDL is below 0.9 V, VALID stays"
-put "below [number [tcl::mathfunc::max {*}$valid]] V and every output below [number [tcl::mathfunc::max {*}$outputs]] V on VDDH ramps of 1 us to 1 ms, with VDDL"
-put "absent, at 0.8 V or ramping with VDDH (rows powerup_valid, powerup_outputs, together_valid and"
-put "together_outputs, five corners). While VDDL is up and VDDH is absent, VALIDL stays below"
+put "below [number [tcl::mathfunc::max {*}$valid]] V and every output below [number [tcl::mathfunc::max {*}$outputs]] V on VDDH ramps of 1 us to 1 ms and after"
+put "0.5 us dips of VDDH to 0 V, with VDDL absent, at 0.8 V or ramping with VDDH (rows powerup_valid,"
+put "powerup_outputs, together_valid and together_outputs, five corners). A dip that stops at 1 to"
+put "2 V with VDDL at 0.8 V and a slow return can still assert VALID (see the design review). While"
+put "VDDL is up and VDDH is absent, VALIDL stays below"
 put "[number [tcl::mathfunc::max {*}$validl]] % of VDDL until VALID rises (row powerup_validl), so the sequencer stays cleared, and"
 put "the detector and two channels draw at most [number [tcl::mathfunc::max {*}$absent]] uA from VDDL (row vddh_absent_current)."
 
