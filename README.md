@@ -29,59 +29,78 @@ and every bench simulates their extracted netlists (capacitance only).
 
 ## Results
 
-The full table, with the model, the logic and the flow, the power-down behaviour, the planted
-faults and the curves, is in the datasheet, [doc/datasheet.md](doc/datasheet.md), which
-`make datasheet` writes from the last sign-off run. The figures below come from one `.ci/run` on
-a clean clone of commit 54fe1bc (890 s), and later runs on commits 49b1c21 (642 s) and b7807c6
-(617 s, with no other work on the machine) gave the same figures. All ended SIGNOFF PASS for `signoff/ls_chan.toml` and
-`signoff/ls_det.toml` and SIGNOFF OPEN for `signoff/levelshift.toml`, open only on the listed
-miss in `signoff/pending`. Every row of the specification and every project row is met.
+The full table, with the model, the logic and the flow, the power sequences, the gate-oxide
+stress, the planted faults and the curves, is in the datasheet, [doc/datasheet.md](doc/datasheet.md),
+which `make datasheet` writes from the last sign-off run. The figures below come from one
+`.ci/run` on a clean clone of commit ab8c8ff (979 s on eight cores, exit 0). It ended SIGNOFF PASS for
+`signoff/ls_chan.toml` and `signoff/ls_det.toml` and SIGNOFF OPEN for `signoff/levelshift.toml`,
+open only on the rows listed in `signoff/pending`: the project row energy_margin, which three
+recorded attempts show out of reach, and the listed miss of the MP8 fault. Every row of the
+specification and every other project row is met.
 
 The channel and the detector are simulated from their extracted layouts (capacitance only) in
-every bench. The benches of the whole bank (idle, bounce, ramp, bank, brownout and pdentry) also
-hold the sequencer, whose standard cells come from the kit's netlists, and signoff marks their
-figures schematic for that reason (the "bank" column). A band is mean - 3 sigma to mean + 3
-sigma over 30 mismatch samples. Project rows are our own, in `signoff/levelshift.toml`.
+every bench. The benches of the whole bank (idle, bounce, ramp, bank, brownout, pdentry and
+together) also hold the sequencer, whose standard cells come from the kit's netlists, and signoff
+marks their figures schematic for that reason (the "bank" column). A band is mean - 3 sigma to
+mean + 3 sigma over 30 mismatch samples. Project rows are our own, in `signoff/levelshift.toml`.
 
 | Row | Limit | Netlist | tt | ss_hot | ff_hot | snfp_cold | fnsp_hot |
 |---|---|---|---|---|---|---|---|
-| tpd_rise, ns, band at VDDL 1.62 V | at most 3.0 | extracted | 1.147 to 1.193 | 1.454 to 1.513 | 1.131 to 1.172 | 1.052 to 1.107 | 1.263 to 1.303 |
-| tpd_fall, ns, band at VDDL 1.62 V | at most 3.0 | extracted | 1.389 to 1.457 | 1.731 to 1.823 | 1.295 to 1.351 | 1.324 to 1.405 | 1.469 to 1.532 |
-| energy, pJ a cycle | at most 6 | extracted | 4.78 | 3.81 | 5.93 | 5.74 | 3.94 |
-| pd_current, uA | at most 1 | bank | | | 0.320 | | |
-| quiescent, uA, worst of inputs high and low | at most 2 | bank | 0.338 | | | | |
-| bounce_excursion, V | at most 0.25 | bank | 5.7e-6 | 7.4e-6 | 7.4e-6 | 4.7e-6 | 8.8e-6 |
+| tpd_rise, ns, band at VDDL 1.62 V | at most 3.0 | extracted | 1.343 to 1.430 | 1.666 to 1.766 | 1.298 to 1.375 | 1.265 to 1.391 | 1.445 to 1.512 |
+| tpd_fall, ns, band at VDDL 1.62 V | at most 3.0 | extracted | 1.446 to 1.505 | 1.790 to 1.863 | 1.349 to 1.398 | 1.414 to 1.500 | 1.509 to 1.558 |
+| energy, pJ a cycle | at most 6 | extracted | 4.64 | 3.69 | 5.74 | 5.67 | 3.77 |
+| pd_current, uA | at most 1 | bank | | | 0.315 | | |
+| quiescent, uA, worst of inputs high and low | at most 2 | bank | 0.345 | | | | |
+| bounce_excursion, V | at most 0.25 | bank | 11e-6 | 14e-6 | 13e-6 | 9.7e-6 | 16e-6 |
 | bounce_false | 0 | bank | 0 | 0 | 0 | 0 | 0 |
-| ramp_hold, V | at most 0.5 | bank | 0.01e-6 | 8.2e-6 | 15e-6 | 0.01e-6 | 8.5e-6 |
-| wake, us | at most 2 | bank | 0.877 | 0.878 | 0.877 | 0.877 | 0.878 |
-| model_delay, % | at most 15 | model | 0.47 | 0.74 | 0.23 | 1.31 | 0.22 |
+| ramp_hold, V | at most 0.5 | bank | 36e-6 | 38e-6 | 31e-6 | 84e-6 | 30e-6 |
+| wake, us | at most 2 | bank | 0.878 | 0.879 | 0.878 | 0.828 | 0.878 |
+| model_delay, % | at most 15 | model | 0.46 | 0.84 | 0.20 | 1.80 | 0.23 |
 | function_tt, wrong bits | 0 | bank | 0 | | | | |
 | function, wrong bits | 0 | bank | 0 | 0 | 0 | 0 | 0 |
-| detector_trip, V, band | 0.9 to 1.5 | extracted | 1.171 to 1.176 | 1.079 to 1.085 | 1.145 to 1.151 | 1.333 to 1.339 | 1.010 to 1.015 |
-| detector_bias, uA | at most 0.5 | extracted | 0.239 | 0.145 | 0.275 | 0.395 | 0.155 |
+| detector_trip, V, band | 0.9 to 1.5 | extracted | 1.171 to 1.178 | 1.079 to 1.086 | 1.145 to 1.152 | 1.332 to 1.340 | 1.010 to 1.016 |
+| detector_bias, uA | at most 0.5 | extracted | 0.239 | 0.145 | 0.277 | 0.395 | 0.158 |
 | logic_bench, failed checks | 0 | Icarus, RTL and gates | 0 | | | | |
 | flow_violations | 0 | routed | 0 | | | | |
 | setup_slack, ns, slow corner | at least 0 | routed | 37.56 | | | | |
 | hold_slack, ns, fast corner | at least 0 | routed | 0.121 | | | | |
 | vddl_1v2 (stretch), wrong levels at VDDL 1.2 V | 0 | extracted | 0 | | | | |
-| dcd (stretch), ns | at most 0.5 | extracted | 0.238 | 0.297 | 0.165 | 0.288 | 0.190 |
-| brownout_wake (project), ns | at least 800 | bank | 895 | 918 | 881 | 879 | 885 |
-| detector_fall (project), V, band | 0.9 to 1.5 | extracted | 1.111 to 1.115 | 1.018 to 1.022 | 1.078 to 1.087 | 1.267 to 1.271 | 0.956 to 0.960 |
-| detector_hysteresis (project), V | 0.05 to 0.07 | extracted | 0.060 | 0.062 | 0.064 | 0.067 | 0.055 |
-| detector_peak_current (project), uA | at most 5 | extracted | 1.60 | 1.27 | 2.97 | 2.88 | 1.61 |
-| pd_entry_fall (project), ns | at most 5 | bank | 2.37 | 3.27 | 2.11 | 2.48 | 2.40 |
-| core_settled (project), V | at most 0.05 | bank | 37e-6 | 56e-6 | 59e-6 | 55e-6 | 34e-6 |
+| dcd (stretch), ns | at most 0.5 | extracted | 0.084 | 0.106 | 0.049 | 0.123 | 0.055 |
+| brownout_wake (project), ns, VDDL and VDDH brown-outs | at least 800 | bank | 881.5 | 919.5 | 897.2 | 881.4 | 898.5 |
+| detector_fall (project), V, band | 0.9 to 1.5 | extracted | 1.110 to 1.115 | 1.017 to 1.022 | 1.078 to 1.086 | 1.267 to 1.271 | 0.955 to 0.960 |
+| detector_hysteresis (project), V | 0.05 to 0.07 | extracted | 0.061 | 0.063 | 0.067 | 0.067 | 0.056 |
+| detector_peak_current (project), uA | at most 5 | extracted | 1.73 | 1.19 | 3.02 | 3.52 | 1.58 |
+| pd_entry_fall (project), ns | at most 5 | bank | 2.50 | 3.46 | 2.23 | 2.67 | 2.53 |
+| core_settled (project), V, Y, QC, QD and QE | at most 0.05 | bank | 40e-6 | 67e-6 | 62e-6 | 48e-6 | 121e-6 |
+| powerup_valid (project), V, highest of twelve cases | at most 0.5 | extracted | 0.172 | 0.166 | 0.134 | 0.187 | 0.140 |
+| powerup_outputs (project), V, highest | at most 0.5 | extracted | 0.070 | 0.068 | 0.057 | 0.077 | 0.058 |
+| powerup_validl (project), % of VDDL | at most 10 | extracted | 0.43 | 0.23 | 1.47 | 9.39 | 1.87 |
+| vddh_absent_current (project), uA | at most 1 | extracted | 0.0018 | 0.0037 | 0.297 | 0.00007 | 0.012 |
+| together_valid (project), V | at most 0.5 | bank | 0.184 | 0.162 | 0.123 | 0.199 | 0.119 |
+| together_outputs (project), V | at most 0.5 | bank | 0.296 | 0.264 | 0.198 | 0.322 | 0.211 |
+| oxide_static (project), V | at most 5.5 | extracted | 5.0 | 4.5 | 5.5 | 5.5 | 4.5 |
+| energy_margin (project), pJ a cycle | at most 5.0 | extracted | 4.64 | 3.69 | **5.74** | **5.67** | 3.77 |
 | seq_isolation (project), VSSL joins to the substrate | 0 | routed | 0 | | | | |
 | seq_drc (project), Magic DRC errors with the deep n-well | 0 | routed | 0 | | | | |
 
-The energy row holds with only 1 % to spare at ff_hot; `doc/design_notes.md` says where the
-drawn channel's wiring takes it. The configurations of the drawn cells judge one row each on
-their own extraction, beside DRC and LVS: tpd_fall of one channel and the detector's trip. The
-channel is 665 um2 and the detector 5601 um2. Three of the four planted faults are caught (a
-substrate tap on VSSL by LVS, a four-bit release count by logic_bench, and the core's mirror
-diode drawn 1:1 in both views by energy at ff_hot, 6.09 pJ). The fourth, MP8's gate on QC in the
-schematic alone, no longer reaches quiescent now that the bank simulates the extracted channel;
-it stays in as a listed miss, and LVS of ls_chan catches the same patch.
+energy_margin, at most 5.0 pJ, keeps 1 pJ of the specification's 6 pJ for wiring variation,
+which the nominal extraction does not model. It is missed at ff_hot and snfp_cold, and
+`doc/energy_margin/` holds the three attempts that show it out of reach with this cell's
+floorplan. The oxide row holds every thick-oxide device of the channel and the detector to
+5.5 V across its gate at rest, and the edges peak at 5.74 to 5.75 V at the 5.5 V corners (the
+datasheet gives them). The configurations of the drawn cells judge one row each on their own
+extraction, beside DRC and LVS: tpd_fall of one channel and the detector's trip. The channel is
+756 um2 and the detector 7527 um2. Four of the five planted faults are caught: a substrate tap on
+VSSL by LVS, a four-bit release count by logic_bench, the core's mirror diode drawn 1:1 in both
+views by energy at snfp_cold (6.14 pJ), and the detector's power-good diode gated from VSSH by
+powerup_valid (4.22 V at fnsp_hot). The fifth, MP8's gate on QC in the schematic alone, no longer
+reaches quiescent now that the bank simulates the extracted channel. It stays in as a listed miss,
+and LVS of ls_chan catches the same patch.
+
+Four findings of the design review are still open and recorded in `doc/design_review.rst`: a
+VDDH dip that stops at 1 to 2 V with VDDL at 0.8 V and a 100 us return still asserts VALID at
+fnsp_hot (outside CI), the release count runs one edge short at snfp_cold, and the bounce bench's
+weak stress (D5) and the model's grid-point reference (D7) wait for later work.
 
 The corners are those of the locked limits: tt (1.8 V, 5.0 V, 27 C), ss_hot (1.62 V, 4.5 V,
 85 C), ff_hot (1.98 V, 5.5 V, 85 C), snfp_cold (kit corner "fs", 1.62 V, 5.5 V, -40 C) and
@@ -125,7 +144,7 @@ tests of the project's own measurements and scripts, and then runs `signoff run`
 `signoff/ls_chan.toml`, `signoff/ls_det.toml` and `signoff/levelshift.toml`. All take the kit
 from `$PDK_ROOT` (default `/opt/pdk`) and the flow from `$FLOW_HOME`. `.ci/run` runs `make test`
 on a clean clone, writes the datasheet from that run with `make datasheet`, and prints
-`signoff/pending`. It took 617 s on eight cores for commit b7807c6.
+`signoff/pending`. It took 979 s on eight cores for commit ab8c8ff.
 
 ## Make targets
 

@@ -86,8 +86,8 @@ narrower pair slowed the lift more than it saved.
   bottom of the mirror channel, because a VDDL track beside QC added 1.5 fF to QC.
 - **The edges.** QE is still kicked by 0.11 to 0.14 V at each rise, QC undershoots to -0.22 to
   -0.27 V when A's fall couples through MN5 before the lift starts, and Y overshoots by 6 to
-  35 mV. The worst edge stress is MP4's gate (QC) to its body, 5.72 to 5.74 V at the 5.5 V
-  corners. A narrower MN5 (0.8 um) cut the undershoot a little, and no cheap fix beyond it was
+  35 mV. The worst edge stress is MP4's gate (QC) to its body, 5.745 V at snfp_cold and 5.754 V
+  at ff_hot (oxide bench, extracted, CI run of ab8c8ff). A narrower MN5 (0.8 um) cut the undershoot a little, and no cheap fix beyond it was
   found. The row oxide_static judges the static state only, and the datasheet prints the edge
   peaks.
 
@@ -544,12 +544,13 @@ the benches' source resistors.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 54fe1bc took 890 s of wall time on eight cores,
-with an empty HOME. `signoff run signoff/levelshift.toml` took 838 s for its rows: the extracted
-chan and det runs with their mismatch samples as before, the bank benches (now with pdentry) at
-five corners, the model bench at five corners (about 55 s each), the logic bench (3 s) and the
-flow (about 64 s), and 26 s for the three faults, whose rows reuse the main run's results. The
-drawn cells' two configurations take about 30 s together. A second run on commit 49b1c21, with
-no other work on the machine, gave the same figures in 642 s (591 s for the rows), and one on
-b7807c6 the same again in 617 s. The run of
-266d216, before the model, the logic and the flow, took 534 s.
+A whole `.ci/run` on a clean clone of commit ab8c8ff took 979 s of wall time on eight cores, with
+an empty HOME and no other work on the machine, and exited 0. `signoff run
+signoff/levelshift.toml` took 756 s for its rows and 201 s for the four faults, and the drawn
+cells' two configurations about 30 s. The VDDH brown-out doubled the brownout bench to about 4.5
+minutes a corner, the longest bench of the run. The power-up bench takes about 80 s a corner, the
+both-supply ramp about 70 s and the oxide bench about 10 s. Most of the faults' time is the
+power-good fault, which reruns the power-up bench at every corner. The run of be55d35 gave the
+same figures in 1042 s, but its datasheet step failed on a multi-line TOML array, which the
+next commit put on one line. The run of e193761, with four crossing runs beside it, took 1339 s,
+and the run of 008b784, before this work, 525 s.
