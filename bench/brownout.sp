@@ -44,14 +44,15 @@ cout7 out7 vssh 100f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vddh) v(xbank.valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+set vectors = ( v(vddh) v(xbank.valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) )
+save $vectors
 tran 1n 13.5u
-wrdata brownout_vddl.txt v(vddh) v(xbank.valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+wrdata brownout_vddl.txt $vectors
 
 alterparam keep_vddl=1
 alterparam keep_vddh=0
 reset
 tran 1n 13.5u
-wrdata brownout_vddh.txt v(vddh) v(xbank.valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+wrdata brownout_vddh.txt $vectors
 .endc
 .end

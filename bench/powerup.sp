@@ -34,38 +34,39 @@ cout out 0 100f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+set vectors = ( v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl) )
+save $vectors
 
 alterparam tr=1u
 reset
 tran 2n 20u
-wrdata powerup_absent_1u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+wrdata powerup_absent_1u.txt $vectors
 
 alterparam tr=10u
 reset
 tran 10n 40u
-wrdata powerup_absent_10u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+wrdata powerup_absent_10u.txt $vectors
 
 alterparam tr=100u
 reset
 tran 100n 200u
-wrdata powerup_absent_100u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+wrdata powerup_absent_100u.txt $vectors
 
 alterparam tr=1m
 reset
 tran 1u 1.2m
-wrdata powerup_absent_1m.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+wrdata powerup_absent_1m.txt $vectors
 
 alterparam vlow=0.8
 alterparam tr=1u
 reset
 tran 2n 20u
-wrdata powerup_low_1u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+wrdata powerup_low_1u.txt $vectors
 
 alterparam tr=1m
 reset
 tran 1u 1.2m
-wrdata powerup_low_1m.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+wrdata powerup_low_1m.txt $vectors
 
 alterparam vlow=0
 alterparam dip=1
@@ -73,23 +74,23 @@ alterparam tr=10u
 alterparam back=1u
 reset
 tran 5n 70u
-wrdata powerup_dip_absent_1u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+wrdata powerup_dip_absent_1u.txt $vectors
 
 alterparam back=10u
 reset
 tran 5n 80u
-wrdata powerup_dip_absent_10u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+wrdata powerup_dip_absent_10u.txt $vectors
 
 alterparam vlow=0.8
 alterparam back=1u
 reset
 tran 5n 70u
-wrdata powerup_dip_low_1u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+wrdata powerup_dip_low_1u.txt $vectors
 
 alterparam back=10u
 reset
 tran 5n 80u
-wrdata powerup_dip_low_10u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+wrdata powerup_dip_low_10u.txt $vectors
 
 alterparam dip=0
 alterparam vlow=0
@@ -97,11 +98,11 @@ alterparam share=1
 alterparam tr=1u
 reset
 tran 2n 20u
-wrdata powerup_first_1u.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+wrdata powerup_first_1u.txt $vectors
 
 alterparam tr=1m
 reset
 tran 1u 1.2m
-wrdata powerup_first_1m.txt v(vddl) v(vddh) v(valid) v(validl) v(rel) v(out) i(vvddl)
+wrdata powerup_first_1m.txt $vectors
 .endc
 .end

@@ -42,13 +42,14 @@ cout7 out7 vssh 100f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vddl) v(xbank.valid) v(xbank.rel) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+set vectors = ( v(vddl) v(xbank.valid) v(xbank.rel) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) )
+save $vectors
 tran 2n 12u
-wrdata together_10u.txt v(vddl) v(xbank.valid) v(xbank.rel) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+wrdata together_10u.txt $vectors
 
 alterparam tr=1m
 reset
 tran 1u 1m
-wrdata together_1m.txt v(vddl) v(xbank.valid) v(xbank.rel) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+wrdata together_1m.txt $vectors
 .endc
 .end
