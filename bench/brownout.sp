@@ -41,18 +41,21 @@ cout5 out5 vssh 100f
 cout6 out6 vssh 100f
 cout7 out7 vssh 100f
 
+* A 1 ns step lets the sequencer's flops ring across their sampling window, and the count
+* then drops an edge at snfp_cold. ngspice keeps one step limit for a whole run, so the limit
+* of 0.1 ns holds from the start.
 .control
 set wr_singlescale
 set wr_vecnames
 set vectors = ( v(vddh) v(xbank.valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) )
 save $vectors
-tran 1n 13.5u
+tran 1n 13.5u 0 0.1n
 wrdata brownout_vddl.txt $vectors
 
 alterparam keep_vddl=1
 alterparam keep_vddh=0
 reset
-tran 1n 13.5u
+tran 1n 13.5u 0 0.1n
 wrdata brownout_vddh.txt $vectors
 .endc
 .end

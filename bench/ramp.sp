@@ -38,9 +38,12 @@ cout5 out5 vssh 100f
 cout6 out6 vssh 100f
 cout7 out7 vssh 100f
 
+* A 1 ns step lets the sequencer's flops ring across their sampling window, and the count
+* then drops an edge at snfp_cold. ngspice keeps one step limit for a whole run, so the limit
+* of 0.1 ns holds from the start.
 .control
 save v(pd) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-tran 1n 13u
+tran 1n 13u 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(pd) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
