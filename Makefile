@@ -21,7 +21,7 @@ corner_ff := ff_hot
 corner_fs := snfp_cold
 corner_sf := fnsp_hot
 
-.PHONY: all netlist rtl sim split test unit layout plots schematics lvs pex model logic datasheet clean
+.PHONY: all netlist rtl sim split lockout test unit layout plots schematics lvs pex model logic datasheet clean
 
 all: netlist rtl layout
 
@@ -69,6 +69,15 @@ sim: netlist rtl
 # VDDH energy of the core and the driver apart, at the five corners, outside CI
 split: netlist
 	signoff sim bench/split.toml split --schematic --samples 0 -j 2
+
+# Detector lock-out study on the extracted cells, outside CI: the VDDH sweep at the five corners
+# and again at -40 and 85 C, the sags of both supplies and the 10 us VDDL ramp
+lockout: layout netlist rtl
+	signoff sim bench/lockout.toml vddh_sweep -j 2
+	signoff sim bench/lockout.toml vddh_sweep -j 2 --at temp=-40
+	signoff sim bench/lockout.toml vddh_sweep -j 2 --at temp=85
+	signoff sim bench/lockout.toml sag -j 2
+	signoff sim bench/lockout.toml valid_ramp -j 2
 
 # LAYOUT
 # Each script draws its cell from the kit's device generators and writes build/layout/CELL.gds.

@@ -484,6 +484,99 @@ proc measure::validl_early {waves level} {
     error "VALID never rises through half of VDDL"
 }
 
+# DETECTOR LOCK-OUT
+
+# The rows of a waveform from time from on.
+proc measure::slice {waves from} {
+    set times [column $waves time]
+    set first [lsearch -exact -integer [lmap time $times {expr {$time >= $from}}] 1]
+    if {$first < 0 || $first > [llength $times] - 2} {
+        error "fewer than two time points from $from on"
+    }
+    set columns [dict create]
+    foreach name [dict get $waves names] {
+        dict set columns $name [lrange [dict get $waves columns $name] $first end]
+    }
+    return [dict create names [dict get $waves names] columns $columns]
+}
+
+# VDDH ramped up and down with VDDL held. Returns the VDDH at the last rise of VALID through half
+# of VDDH on the up ramp, the VDDH at its last fall on the down ramp, in V, and the crossings
+# beyond one each way. A hold at the top counts with the up ramp. Crossings with VDDH below floor
+# are dropped, because no stage of the detector works there and VALID and VDDH/2 both sit near 0 V.
+proc measure::vddh_sweep {waves floor} {
+    set times [column $waves time]
+    set supply [column $waves v(vddh)]
+    set valid [column $waves v(valid)]
+    set top_index [lindex [lsearch -all -exact -real $supply [tcl::mathfunc::max {*}$supply]] end]
+    set top [lindex $times $top_index]
+    if {[lindex $supply $top_index] < $floor} {
+        error "VDDH never reaches $floor V"
+    }
+    set margins [lmap value $valid level $supply {expr {$value - 0.5 * $level}}]
+    set up {}
+    set down {}
+    foreach edge {rise fall} {
+        foreach time [crossings $times $margins 0.0 $edge] {
+            if {[value_at $times $supply $time] < $floor} {
+                continue
+            }
+            if {$time <= $top} {
+                lappend up [list $time $edge]
+            } else {
+                lappend down [list $time $edge]
+            }
+        }
+    }
+    set up [lsort -real -index 0 $up]
+    set down [lsort -real -index 0 $down]
+
+    set rise [lsearch -inline -index 1 -exact [lreverse $up] rise]
+    if {$rise eq ""} {
+        error "VALID never rises on the VDDH up ramp"
+    }
+    set fall [lsearch -inline -index 1 -exact [lreverse $down] fall]
+    if {$fall eq ""} {
+        error "VALID never falls on the VDDH down ramp"
+    }
+    set rise_v [value_at $times $supply [lindex $rise 0]]
+    set fall_v [value_at $times $supply [lindex $fall 0]]
+    set chatter [expr {[llength $up] - 1 + [llength $down] - 1}]
+    return [list $rise_v $fall_v $chatter]
+}
+
+# Largest VALID while VDDH is above level, in V.
+proc measure::valid_above {waves level} {
+    set highest -Inf
+    foreach supply [column $waves v(vddh)] value [column $waves v(valid)] {
+        if {$supply > $level} {
+            set highest [expr {max($highest, $value)}]
+        }
+    }
+    if {$highest == -Inf} {
+        error "VDDH never rises above $level V"
+    }
+    return $highest
+}
+
+# Both supplies sag, rest and recover. From the first fall of VDDL through level on: the largest
+# VALID and the largest REL or output while VDDL is below level, in V, and the release after the
+# recovery in ns. A release that can't be timed (VALID never falls and rises again, or no output
+# rises after it) is nan, with the reason as a fourth item.
+proc measure::sag {waves vddh level} {
+    set times [column $waves time]
+    set start [lindex [crossings $times [column $waves v(vddl)] $level fall] 0]
+    if {$start eq ""} {
+        error "VDDL never falls below $level V"
+    }
+    set after [slice $waves $start]
+    lassign [below_vddl $after $level] valid_max out_max
+    if {[catch {release $after $vddh} release_ns]} {
+        return [list $valid_max $out_max nan "$release_ns after the sag"]
+    }
+    return [list $valid_max $out_max $release_ns ""]
+}
+
 # OXIDE STRESS
 
 # Lines of a SPICE file in lower case, with continuations joined and comments dropped.
@@ -605,36 +698,58 @@ proc measure::thick_devices {netlist deck} {
 }
 
 # Largest gate-to-source, gate-to-drain or gate-to-body voltage of any device, in V, apart for the
-# times from settle after each input edge while the input still sits within 1 % of a rail
-# (static) and the rest (edges). The input's own next edge couples into the cell as soon as it
-# moves, well before it crosses half of vdd, so that part belongs to the edge. Each also names its device and terminal.
-# The output must rest both high and low, so that both states are judged.
+# static states and the rest (edges). A state is static from settle after the last input edge or
+# the last arrival of VDDL at a rail (within 1 % of vdd or of 0 V), for as long as the input and
+# VDDL both stay at their rails. The input's own next edge couples into the cell as soon as it
+# moves, well before it crosses half of vdd, so that part belongs to the edge, and so does a VDDL
+# ramp. The output must rest both high and low with VDDL up, and the run must also rest with VDDL
+# at 0 V (absent), so that every state is judged. The absent state's own worst is returned as well,
+# and each worst names its device and terminal.
 proc measure::oxide {waves devices vdd vddh settle} {
     set times [column $waves time]
-    set edges [crossings $times [column $waves in] [expr {0.5 * $vdd}] both]
+    set input [column $waves in]
+    set output [column $waves out]
+    set supply [column $waves vddl]
+    set edges [crossings $times $input [expr {0.5 * $vdd}] both]
     if {$edges eq {}} {
         error "the input never moves"
     }
-    set input [column $waves in]
-    set output [column $waves out]
-    set quiet {}
+    set arrivals [concat [crossings $times $supply [expr {0.01 * $vdd}] fall] \
+        [crossings $times $supply [expr {0.99 * $vdd}] rise]]
+    set events [lsort -real [concat $edges $arrivals]]
+
+    # STATE OF EACH TIME POINT
     set states {}
-    set edge_index 0
-    foreach time $times value $output in_volts $input {
-        while {$edge_index < [llength $edges] && [lindex $edges $edge_index] <= $time} {
-            incr edge_index
+    set seen [dict create]
+    set event_index 0
+    foreach time $times value $output in_volts $input vddl $supply {
+        while {$event_index < [llength $events] && [lindex $events $event_index] <= $time} {
+            incr event_index
         }
         set at_rail [expr {$in_volts < 0.01 * $vdd || $in_volts > 0.99 * $vdd}]
-        set still [expr {$at_rail && $edge_index > 0 && $time >= [lindex $edges $edge_index-1] + $settle}]
-        lappend quiet $still
-        if {$still} {
-            dict set states [level $value $vddh] 1
+        set settled [expr {$event_index > 0 && $time >= [lindex $events $event_index-1] + $settle}]
+        set state ""
+        if {$at_rail && $settled} {
+            if {$vddl > 0.99 * $vdd} {
+                set state [level $value $vddh]
+            } elseif {$vddl < 0.01 * $vdd} {
+                set state absent
+            }
+        }
+        lappend states $state
+        if {$state ne ""} {
+            dict set seen $state 1
         }
     }
-    if {![dict exists $states 0] || ![dict exists $states 1]} {
+    if {![dict exists $seen 0] || ![dict exists $seen 1]} {
         error "the output does not rest both high and low [expr {$settle * 1e9}] ns after an edge"
     }
-    set worst [dict create static {0.0 none} edge {0.0 none}]
+    if {![dict exists $seen absent]} {
+        error "VDDL never rests at 0 V [expr {$settle * 1e9}] ns after it falls"
+    }
+
+    # WORST OF EACH KIND
+    set worst [dict create static {0.0 none} edge {0.0 none} absent {0.0 none}]
     foreach device $devices {
         lassign $device name model nets
         set voltages [lmap net $nets {
@@ -646,17 +761,19 @@ proc measure::oxide {waves devices vdd vddh settle} {
         }]
         lassign $voltages drain gate source body
         lassign $nets drain_net gate_net source_net body_net
-        foreach still $quiet vg $gate vd $drain vs $source vb $body {
-            set kind [expr {$still ? "static" : "edge"}]
+        foreach state $states vg $gate vd $drain vs $source vb $body {
+            set kinds [expr {$state eq "" ? "edge" : $state eq "absent" ? "static absent" : "static"}]
             foreach other [list $vs $vd $vb] terminal {source drain body} {
                 set stress [expr {abs($vg - $other)}]
-                if {$stress > [lindex [dict get $worst $kind] 0]} {
-                    dict set worst $kind [list $stress "$name (gate [set gate_net], $terminal [set ${terminal}_net])"]
+                foreach kind $kinds {
+                    if {$stress > [lindex [dict get $worst $kind] 0]} {
+                        dict set worst $kind [list $stress "$name (gate [set gate_net], $terminal [set ${terminal}_net])"]
+                    }
                 }
             }
         }
     }
-    return [list {*}[dict get $worst static] {*}[dict get $worst edge]]
+    return [list {*}[dict get $worst static] {*}[dict get $worst edge] {*}[dict get $worst absent]]
 }
 
 # COMMAND LINE
@@ -698,7 +815,7 @@ proc measure::main {arguments} {
         dict set options $name $value
     }
     # The power-up benches write one file a case, which --file then matches as a pattern.
-    set cases [expr {$bench in {powerup together brownout}}]
+    set cases [expr {$bench in {powerup together brownout sag}}]
     if {[dict exists $options file]} {
         set path [dict get $options file]
     } elseif {[info exists ::env(SIGNOFF_DIR)]} {
@@ -788,10 +905,11 @@ proc measure::main {arguments} {
             set netlist [expr {[dict exists $options netlist] ? [dict get $options netlist] : [file join $folder cells.spice]}]
             set deck [expr {[dict exists $options deck] ? [dict get $options deck] : [file join $folder run.sp]}]
             set devices [thick_devices $netlist $deck]
-            lassign [oxide $waves $devices $vdd $vddh [option $options settle]] static static_where edge edge_where
+            lassign [oxide $waves $devices $vdd $vddh [option $options settle]] static static_where edge edge_where absent absent_where
             puts "static_v = [format %.6g $static]"
             puts "edge_v = [format %.6g $edge]"
             puts stderr "[llength $devices] thick devices; static worst $static_where, at edges $edge_where"
+            puts stderr "VDDL absent: [format %.6g $absent] V, $absent_where"
         }
         powerup - together {
             set level [option $options below]
@@ -810,6 +928,43 @@ proc measure::main {arguments} {
                     puts "ivddl_ua = [format %.6g [expr {abs($drawn) * 1e6}]]"
                 }
             }
+        }
+        vddh_sweep {
+            if {[dict exists $options low]} {
+                set low_path [dict get $options low]
+            } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+                set low_path [file join $::env(SIGNOFF_DIR) vddh_sweep_low.txt]
+            } else {
+                error "missing --low"
+            }
+            set low_waves [read_waves $low_path]
+            lassign [vddh_sweep $waves [option $options floor]] rising falling chatter
+            set low_max [valid_above $low_waves [option $options above]]
+            puts "vddh_rise_v = [format %.6g $rising]"
+            puts "vddh_fall_v = [format %.6g $falling]"
+            puts "vddh_hyst_v = [format %.6g [expr {$rising - $falling}]]"
+            puts "chatter = $chatter"
+            puts "valid_max_low_v = [format %.6g $low_max]"
+        }
+        sag {
+            set level [option $options below]
+            foreach path $paths {
+                lassign [sag [read_waves $path] $vddh $level] valid_max out_max release reason
+                puts "sag_valid_max_v = [format %.6g $valid_max]"
+                puts "sag_out_max_v = [format %.6g $out_max]"
+                if {$reason eq ""} {
+                    set release [format %.6g $release]
+                }
+                puts "sag_release_ns = $release"
+                set note "[file tail $path]: VALID [format %.4g $valid_max] V, outputs [format %.4g $out_max] V"
+                if {$reason ne ""} {
+                    append note ", no release: $reason"
+                }
+                puts stderr $note
+            }
+        }
+        valid_ramp {
+            puts "valid_vddl_v = [format %.6g [trip $waves $vddh rise]]"
         }
         default {
             error "no measurement for bench '$bench'"

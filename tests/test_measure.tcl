@@ -186,6 +186,52 @@ test powerup-validl-stuck {a VALID that never rises fails} -body {
     measure::validl_early [case powerup_stuck] 0.9
 } -returnCodes error -match glob -result {*never rises*}
 
+# DETECTOR LOCK-OUT
+test sweep-edges {VALID rises at VDDH 3.805 V going up and falls at 0.995 V going down} -body {
+    lassign [measure::vddh_sweep [case vddh_sweep] 0.5] rise fall chatter
+    list [near $rise 3.804993] [near $fall 0.994975] $chatter
+} -result {1 1 0}
+
+test sweep-chatter {the last rise counts, and crossings with VDDH under the floor are dropped} -body {
+    lassign [measure::vddh_sweep [case vddh_sweep_chatter] 0.5] rise fall chatter
+    list [near $rise 3.804993] [near $fall 0.994975] $chatter
+} -result {1 1 2}
+
+test sweep-never-rises {a VALID that never rises on the up ramp fails} -body {
+    measure::vddh_sweep [case vddh_sweep_low] 0.5
+} -returnCodes error -match glob -result {*never rises on the VDDH up ramp*}
+
+test sweep-low-floor {VDDH that never reaches the floor fails} -body {
+    measure::vddh_sweep [case vddh_sweep] 6.0
+} -returnCodes error -match glob -result {*never reaches 6.0 V*}
+
+test valid-above {the largest VALID with VDDH above 0.5 V, the 1 V point under it left out} -body {
+    list [measure::valid_above [case vddh_sweep_low] 0.5] [measure::valid_above [case vddh_sweep_low_swapped] 0.5]
+} -result {0.9 0.9}
+
+test valid-above-never {VDDH that never passes the level fails} -body {
+    measure::valid_above [case vddh_sweep_low] 5.0
+} -returnCodes error -match glob -result {*never rises above 5.0 V*}
+
+test sag-figures {the sag's VALID and outputs, the power-up left out, and the release} -body {
+    lassign [measure::sag [case sag] 5.0 0.9] valid out release reason
+    list $valid $out [near $release 1100 1e-6] $reason
+} -result {0.25 0.35 1 {}}
+
+test sag-figures-swapped {the same peaks in the other order, and OUT1 first after VALID} -body {
+    lassign [measure::sag [case sag_swapped] 5.0 0.9] valid out release reason
+    list $valid $out [near $release 1075 1e-6] $reason
+} -result {0.25 0.35 1 {}}
+
+test sag-held {a VALID that stays asserted through the sag has no release} -body {
+    lassign [measure::sag [case sag_held] 5.0 0.9] valid out release reason
+    list $valid $out $release $reason
+} -result {2.3 2 nan {VALID never rises after the sag}}
+
+test sag-no-sag {a run in which VDDL never falls below the level fails} -body {
+    measure::sag [case sag] 5.0 0.0
+} -returnCodes error -match glob -result {*never falls below 0.0 V*}
+
 # OXIDE STRESS
 proc oxide_devices {{cells oxide_cells}} {
     measure::thick_devices [file join $::here cases $cells.spice] [file join $::here cases oxide_deck.sp]
@@ -195,23 +241,41 @@ test oxide-devices {thick devices with their nets, the nested one included, the 
     oxide_devices
 } -result {{xdut.x0 sky130_fd_pr__nfet_g5v0d10v5 {in xdut.g 0 0}} {xdut.x1 sky130_fd_pr__pfet_g5v0d10v5 {out xdut.g vddh vddh}} {xdut.xinner.x0 sky130_fd_pr__nfet_g5v0d10v5 {out xdut.g 0 0}}}
 
-test oxide-split {5.8 V at rest and a 6.5 V spike 10 ns after the edge} -body {
-    lmap value [measure::oxide [case oxide] [oxide_devices] 1.8 5.5 200e-9] {
+proc oxide_figures {result} {
+    lmap value $result {
         expr {[string is double $value] ? [format %.4g $value] : $value}
     }
-} -result {5.8 {xdut.x0 (gate xdut.g, source 0)} 6.5 {xdut.x0 (gate xdut.g, source 0)}}
+}
 
-test oxide-swapped {the devices in the other order give the same worst} -body {
-    lrange [measure::oxide [case oxide] [oxide_devices oxide_cells_swapped] 1.8 5.5 200e-9] 0 1
-} -result {5.8 {xdut.x0 (gate xdut.g, source 0)}}
+# The VDDL ramp (5.9 and 6.0 V) and the spike 120 ns after VDDL reaches 0 V (6.1 V) are edges,
+# and the absent hold then peaks at 5.6 V on the PMOS against VDDH.
+test oxide-split {5.8 V at rest, a 6.5 V spike 10 ns after the edge and 5.6 V with VDDL absent} -body {
+    oxide_figures [measure::oxide [case oxide] [oxide_devices] 1.8 5.5 200e-9]
+} -result {5.8 {xdut.x0 (gate xdut.g, source 0)} 6.5 {xdut.x0 (gate xdut.g, source 0)} 5.6 {xdut.x1 (gate xdut.g, source vddh)}}
 
-test oxide-short-settle {with 5 ns of settling the spike counts as static} -body {
-    format %.4g [lindex [measure::oxide [case oxide] [oxide_devices] 1.8 5.5 5e-9] 0]
-} -result 6.5
+test oxide-swapped {the devices in the other order give the same worsts} -body {
+    oxide_figures [measure::oxide [case oxide] [oxide_devices oxide_cells_swapped] 1.8 5.5 200e-9]
+} -result {5.8 {xdut.x0 (gate xdut.g, source 0)} 6.5 {xdut.x0 (gate xdut.g, source 0)} 5.6 {xdut.x1 (gate xdut.g, source vddh)}}
+
+test oxide-short-settle {with 5 ns of settling both spikes count as static} -body {
+    oxide_figures [lmap index {0 4} {lindex [measure::oxide [case oxide] [oxide_devices] 1.8 5.5 5e-9] $index}]
+} -result {6.5 6.1}
+
+test oxide-absent-worst {a VDDL-absent peak above the others sets the static figure} -body {
+    oxide_figures [lrange [measure::oxide [case oxide_absent] [oxide_devices] 1.8 5.5 200e-9] 0 1]
+} -result {5.9 {xdut.x1 (gate xdut.g, source vddh)}}
 
 test oxide-one-state {an output that never rests low fails} -body {
     measure::oxide [case oxide_stuck] [oxide_devices] 1.8 5.5 200e-9
 } -returnCodes error -match glob -result {*does not rest both high and low*}
+
+test oxide-vddl-present {a run that never removes VDDL fails} -body {
+    measure::oxide [case oxide_present] [oxide_devices] 1.8 5.5 200e-9
+} -returnCodes error -match glob -result {*VDDL never rests at 0 V*}
+
+test oxide-no-vddl {a waveform without VDDL fails} -body {
+    measure::oxide [case oxide_no_vddl] [oxide_devices] 1.8 5.5 200e-9
+} -returnCodes error -match glob -result {*no vector vddl*}
 
 test oxide-missing-node {a terminal with no vector fails} -body {
     measure::oxide [case bounce] [oxide_devices] 1.8 5.5 200e-9
@@ -320,9 +384,63 @@ test command-brownout {one release time for each brown-out} -body {
     set result
 } -result [list 0 "t_release_ns = 895\nt_release_ns = 895"]
 
+test command-vddh-sweep {both VDDH thresholds, the chatter and the low-VDDL peak} -body {
+    run_measure vddh_sweep --file [file join $here cases measure_vddh_sweep_chatter.txt] --low [file join $here cases measure_vddh_sweep_low.txt] --vdd 1.8 --vddh 5.0 --floor 0.5 --above 0.5
+} -result [list 0 "vddh_rise_v = 3.80499\nvddh_fall_v = 0.994975\nvddh_hyst_v = 2.81002\nchatter = 2\nvalid_max_low_v = 0.9"]
+
+test command-vddh-sweep-no-low {the low-VDDL run missing is a failure} -body {
+    lindex [run_measure vddh_sweep --file [file join $here cases measure_vddh_sweep.txt] --low [file join $here cases no_such_file.txt] --vdd 1.8 --vddh 5.0 --floor 0.5 --above 0.5] 0
+} -result 1
+
+test command-vddh-sweep-garbled {a garbled sweep is a failure} -body {
+    lindex [run_measure vddh_sweep --file [file join $here cases measure_garbled.txt] --low [file join $here cases measure_vddh_sweep_low.txt] --vdd 1.8 --vddh 5.0 --floor 0.5 --above 0.5] 0
+} -result 1
+
+test command-sag {three figures for each sag, nan where no release can be timed} -body {
+    set folder [makeDirectory sag]
+    file copy -force [file join $here cases measure_sag.txt] [file join $folder sag_2v0.txt]
+    file copy -force [file join $here cases measure_sag_held.txt] [file join $folder sag_3v0.txt]
+    set result [run_measure sag --file [file join $folder sag_*.txt] --vdd 1.8 --vddh 5.0 --below 0.9]
+    removeDirectory sag
+    set result
+} -result [list 0 "sag_valid_max_v = 0.25\nsag_out_max_v = 0.35\nsag_release_ns = 1100\nsag_2v0.txt: VALID 0.25 V, outputs 0.35 V\nsag_valid_max_v = 2.3\nsag_out_max_v = 2\nsag_release_ns = nan\nsag_3v0.txt: VALID 2.3 V, outputs 2 V, no release: VALID never rises after the sag"]
+
+test command-sag-none {no sag file is a failure} -body {
+    lindex [run_measure sag --file [file join $here cases no_such_*.txt] --vdd 1.8 --vddh 5.0 --below 0.9] 0
+} -result 1
+
+test command-sag-garbled {a garbled sag file is a failure} -body {
+    lindex [run_measure sag --file [file join $here cases measure_garbled.txt] --vdd 1.8 --vddh 5.0 --below 0.9] 0
+} -result 1
+
+test command-valid-ramp {VDDL at VALID's rise through half of VDDH, not half of VDDL} -body {
+    run_measure valid_ramp --file [file join $here cases measure_valid_ramp.txt] --vdd 1.8 --vddh 5.0
+} -result [list 0 "valid_vddl_v = 1.4"]
+
+test command-valid-ramp-garbled {a VALID that is no number is a failure} -body {
+    run_measure valid_ramp --file [file join $here cases measure_valid_ramp_garbled.txt] --vdd 1.8 --vddh 5.0
+} -match glob -result {1 *'2.5v', which is no number*}
+
+test command-valid-ramp-missing {no waveform is a failure} -body {
+    lindex [run_measure valid_ramp --file [file join $here cases no_such_file.txt] --vdd 1.8 --vddh 5.0] 0
+} -result 1
+
 test command-oxide {static and edge stress as signoff reads them} -body {
     exec tclsh [file join $here .. bench measure.tcl] oxide --file [file join $here cases measure_oxide.txt] --netlist [file join $here cases oxide_cells.spice] --deck [file join $here cases oxide_deck.sp] --vdd 1.8 --vddh 5.5 --settle 200e-9 2> /dev/null
 } -result "static_v = 5.8\nedge_v = 6.5"
+
+test command-oxide-absent {the VDDL-absent worst and its device on stderr} -body {
+    lassign [run_measure oxide --file [file join $here cases measure_oxide.txt] --netlist [file join $here cases oxide_cells.spice] --deck [file join $here cases oxide_deck.sp] --vdd 1.8 --vddh 5.5 --settle 200e-9] status output
+    list $status [lindex [split $output \n] end]
+} -result {0 {VDDL absent: 5.6 V, xdut.x1 (gate xdut.g, source vddh)}}
+
+test command-oxide-garbled {a waveform value that is no number is a failure} -body {
+    lindex [run_measure oxide --file [file join $here cases measure_garbled.txt] --netlist [file join $here cases oxide_cells.spice] --deck [file join $here cases oxide_deck.sp] --vdd 1.8 --vddh 5.5 --settle 200e-9] 0
+} -result 1
+
+test command-oxide-missing-file {no waveform is a failure} -body {
+    lindex [run_measure oxide --file [file join $here cases no_such_file.txt] --netlist [file join $here cases oxide_cells.spice] --deck [file join $here cases oxide_deck.sp] --vdd 1.8 --vddh 5.5 --settle 200e-9] 0
+} -result 1
 
 test command-oxide-no-settle {the settling time left out is a failure} -body {
     lindex [run_measure oxide --file [file join $here cases measure_oxide.txt] --netlist [file join $here cases oxide_cells.spice] --deck [file join $here cases oxide_deck.sp] --vdd 1.8 --vddh 5.5] 0
