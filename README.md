@@ -86,9 +86,11 @@ mean + 3 sigma over 30 mismatch samples. Project rows are our own, in `signoff/l
 energy_margin, at most 5.0 pJ, keeps 1 pJ of the specification's 6 pJ for wiring variation,
 which the nominal extraction does not model. It is missed at ff_hot and snfp_cold, and
 `doc/energy_margin/` holds the three attempts that show it out of reach with this cell's
-floorplan. The oxide row holds every thick-oxide device of the channel and the detector to
-5.5 V across its gate at rest, and the edges peak at 5.74 to 5.75 V at the 5.5 V corners (the
-datasheet gives them). The configurations of the drawn cells judge one row each on their own
+floorplan. The oxide row judges every thick-oxide device of the channel and the detector at
+rest with the output held high and low, and with VDDL removed while VDDH stays up. The first two
+states hold at 5.5 V. With VDDL removed, a floating AB in the release channel and a kick on QA
+in an address channel put 5.79 V (snfp_cold) and 5.89 V (ff_hot) across gate oxide rated 5.5 V,
+so oxide_static is pending until the channel holds those nodes. The configurations of the drawn cells judge one row each on their own
 extraction, beside DRC and LVS: tpd_fall of one channel and the detector's trip. The channel is
 756 um2 and the detector 7527 um2. Four of the five planted faults are caught: a substrate tap on
 VSSL by LVS, a four-bit release count by logic_bench, the core's mirror diode drawn 1:1 in both
@@ -97,10 +99,15 @@ powerup_valid (4.22 V at fnsp_hot). The fifth, MP8's gate on QC in the schematic
 reaches quiescent now that the bank simulates the extracted channel. It stays in as a listed miss,
 and LVS of ls_chan catches the same patch.
 
-Four findings of the design review are still open and recorded in `doc/design_review.rst`: a
-VDDH dip that stops at 1 to 2 V with VDDL at 0.8 V and a 100 us return still asserts VALID at
-fnsp_hot (outside CI), the release count runs one edge short at snfp_cold, and the bounce bench's
-weak stress (D5) and the model's grid-point reference (D7) wait for later work.
+Several findings of the design review are open and recorded in `doc/design_review.rst`. The
+detector's power-good latch sets only at 4.465 V at ss -40 C and never clears, so a sag of both
+supplies to VDDL 0.8 V and VDDH 2.0 V leaves VALID asserted (E1, E2), VALID lags the 10 us VDDL
+ramp and fall (E6), the VDDL-absent oxide state above (E4), the bounce bench's weak stress (D5)
+and the model's grid-point reference (D7). A replacement for the latch, a VDDH under-voltage
+lock-out with a threshold stage whose trip does not follow VDDH, was studied on the schematic
+and is not in the detector yet (`doc/design_notes.md`, VDDH lock-out). The release count that
+ran one edge short at snfp_cold was the benches' 1 ns time step, and the two benches that time
+the wake now take 0.1 ns.
 
 The corners are those of the locked limits: tt (1.8 V, 5.0 V, 27 C), ss_hot (1.62 V, 4.5 V,
 85 C), ff_hot (1.98 V, 5.5 V, 85 C), snfp_cold (kit corner "fs", 1.62 V, 5.5 V, -40 C) and
@@ -119,16 +126,17 @@ on known waveforms.
 | det | ls_det alone, VDDL ramped up and down over 20 ms each way | vtrip_v, vtrip_fall_v, hyst_v, ibias_ua (absent and present), ipeak_ua |
 | idle | the bank in power-down, then at rest with every input high and then low | ipd_ua, iq_ua (both states), core_rail_v |
 | bounce | the bank after the wake, 300 mV steps with 0.5 ns edges on VDDL and VSSL, alone, together and apart | excursion_v, false_edges |
-| ramp | the bank, VDDL from 0 V in 10 us with PD and inputs high, then PD released | vout_max_v, t_follow_us |
+| ramp | the bank, VDDL from 0 V in 10 us with PD and inputs high, then PD released, step at most 0.1 ns | vout_max_v, t_follow_us |
 | bank | the bank, wake, then 100 cycles of a 50 MHz address pattern (`bench/pattern.inc`) | errors |
-| brownout | the bank running with PD low, VDDL and then VDDH down to 0 V and back in 10 us | t_release_ns (each) |
+| brownout | the bank running with PD low, VDDL and then VDDH down to 0 V and back in 10 us, step at most 0.1 ns | t_release_ns (each) |
 | pdentry | the bank after the wake, PD rising with seven outputs high and IN1 rising at the same instant | t_fall_ns, runt_v, runt_ns |
 | powerup | ls_det with the release channel and one address channel, REL9, EN and IN following VDDL: VDDH ramps of 1 us to 1 ms and 0.5 us dips to 0 V with VDDL absent or at 0.8 V, and VDDH after VDDL | valid_max_v, out_max_v (each case), validl_pct, ivddl_ua (VDDL first) |
 | together | the bank with PD low, VDDL and VDDH ramping together over 10 us and 1 ms | valid_max_v, out_max_v |
-| oxide | one ls_chan behind a release channel and ls_det, output held high and low for 2.25 us after 50 MHz edges, every node saved | static_v, edge_v |
+| oxide | one ls_chan behind a release channel and ls_det, output held high and low for 2.25 us after 50 MHz edges, then VDDL removed over 3 us with VDDH up, every node saved | static_v, edge_v |
 | model (command, `model/characterise.tcl`) | the extracted channel on the chan stimulus over a VDDL and load grid, static currents and the det ramp, then the model in Icarus | delay_err_pct, tpd_rise_ns, tpd_fall_ns, e_cycle_pj |
 | logic (command, `bench/logic.tcl`) | `bench/logic_tb.sv` around the model, on the RTL and on the mapped netlist | failures |
 | flow (command, `flow/flow.tcl`) | the stock sky130hd OpenROAD flow of ls_seq, its deep n-well and the isolation check | violations, setup_slack_ns, hold_slack_ns, vssl_substrate_joins, dnwell_drc_errors |
+| vddh_sweep, sag, valid_ramp (`bench/lockout.toml`, outside CI) | ls_det alone with VDDH ramped 0 V to its value and back over 10 ms each way, VDDL up and at 0.85 V; the bank with both supplies sagging to VDDL 0.8 V and VDDH 1.2, 2.0 and 3.0 V; ls_det on the 10 us VDDL ramp | vddh_rise_v, vddh_fall_v, vddh_hyst_v, chatter, valid_max_low_v; sag_valid_max_v, sag_out_max_v, sag_release_ns; valid_vddl_v |
 | split (`bench/split.toml`, outside CI) | the chan stimulus with the core and the driver on their own VDDH probes | core and driver energy, core charge per edge |
 
 ## Set-up
@@ -156,6 +164,7 @@ on a clean clone, writes the datasheet from that run with `make datasheet`, and 
 | `make lvs` | netgen matches each drawn layout to its schematic (`signoff run --only lvs` on each drawn cell) |
 | `make sim CORNER=tt VDDL=1.8 VDDH=5.0 TEMP=27` | the bank bench at one corner on the schematics (CORNER is tt, ss, ff, sf or fs, mapped onto the locked corner with that model set) |
 | `make pex` | extracts both drawn cells and runs the bank bench on them at the corner that `make sim` takes |
+| `make lockout` | the VDDH sweep, sag and VDDL-ramp study benches of the detector on the extracted cells (outside CI) |
 | `make split` | the core's and the driver's VDDH energy apart at the five corners, on the schematic (outside CI) |
 | `make model` | tables from the extracted cells at the corner that `make sim` takes, then a 20,000-cycle random record through the real-number model (outside CI) |
 | `make logic` | the sequencer's self-checking Icarus bench on the RTL and on the mapped netlist, then the OpenROAD flow with its deep n-well |

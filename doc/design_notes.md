@@ -90,6 +90,25 @@ narrower pair slowed the lift more than it saved.
   at ff_hot (oxide bench, extracted, CI run of ab8c8ff). A narrower MN5 (0.8 um) cut the undershoot a little, and no cheap fix beyond it was
   found. The row oxide_static judges the static state only, and the datasheet prints the edge
   peaks.
+- **VDDL absent.** The oxide bench now removes VDDL after the held-low state. VDDL and EN fall to
+  0 V over 3 us from 4.6 us and stay there to 10 us with VDDH at the corner's value, and the
+  measure judges the hold as a third static state from 200 ns after VDDL reaches 0 V. MP10, MP23,
+  MN12 and MP43 carry exactly VDDH there, as expected, but two floating nodes go further. In the
+  release channel, AB of the input gate floats once EN and VDDL are below the NMOS threshold and
+  is coupled below ground by the falling inputs, to -0.28 V at snfp_cold, so MN7 carries VDDH
+  plus 0.28 V from AB to QE. In the address channel the core loses its state when A and AB are
+  both at 0 V, Y flips high at the end of the ramp, and the rise of QP couples QA 0.43 V above
+  VDDH, where only the junction returns it. oxide_static is missed at ff_hot (5.893 V, MN1, gate
+  A to QA) and snfp_cold (5.787 V, MN7 of the release channel, gate AB to QE), and tt, ss_hot and
+  fnsp_hot end 0.15 to 0.24 V above their VDDH (`signoff sim signoff/levelshift.toml oxide`,
+  extracted, five corners). A 10 us fall gives 5.857 and 5.770 V. In a 20 us run QA had only
+  decayed to 5.79 V, and AB did not move. The held-high and held-low figures are unchanged to six
+  digits. The row stays pending until AB and QA are held while VDDL is absent.
+- **An output pulse as VDDL falls.** The same 3 us fall shows VALID falling only after VDDL has
+  reached 0 V at tt, ss_hot, ff_hot and fnsp_hot, so the address channel, with its input low
+  and its core flipped, drives OUT to VDDH for 390 ns at ff_hot (5.57 V peak) and 720 ns at
+  fnsp_hot (4.56 V). A 10 us fall at ff_hot shows no pulse. The brownout bench holds its inputs
+  high, so it cannot see this. It is the falling side of E6 and waits for the new detector.
 
 We made three attempts at the 5.0 pJ goal, each from the repaired core. Energies are extracted and
 nominal, delays are mean + 3 sigma over 30 samples at VDDL 1.62 V (`signoff sim
@@ -300,6 +319,127 @@ under-voltage reset that clears the latch below about 2.7 V would close it. It i
   1.176 V) lies below 1.2 V, and both ramps give REL high and a shifting output, so the stretch
   row vddl_1v2 at tt does not rest on the DC start.
 
+## VDDH lock-out and the threshold stage at low VDDH (open)
+
+The review of the power-up repairs (E1, E2, E6 in `doc/design_review.rst`) found that the
+power-good latch sets too late at ss -40 C (4.465 V) and only ever sets, and that the threshold
+stage reads VDDL at 0.8 V as valid once VDDH is low. Both come from the same cause: every VDDH
+threshold of the detector is a PMOS threshold, and the bias stack's current, which sets the VDDL
+trip, grows as (VDDH - |Vtp|) squared. The trip follows VDDH by about 95 mV per volt, so at
+fnsp_hot it falls to about 0.83 V at VDDH 3.0 V. We studied a replacement on the schematic before
+changing the cell. It is not in the detector yet, and no bench or row of the project covers it.
+
+The figures below come from DC sweeps and slow transients of trial netlists outside the
+repository (nominal, no samples), with the kit's combined models loaded as `signoff sim` loads
+them, at nine process and temperature pairs: tt 27 C and each of ss, ff, fs and sf at -40 C and
+85 C. Devices are thick-oxide unless named.
+
+What did not work:
+
+- **A ratio of two VDDL-driven currents.** A PMOS mirror of one VDDL-gated NMOS against another
+  gives a trip only where the two devices differ in threshold. Two thick NMOS of any sizes never
+  cross. The native NMOS (nfet_05v0_nvt) sits 0.62 to 0.69 V below the thick NMOS at every pair,
+  which would give a trip of Vtn plus a fixed fraction, but it carries about 1 uA at W 0.42 um,
+  L 20 um and a gate of 1.1 V, so the tens of nA that the bias allows need about 1 mm of channel.
+- **A PMOS threshold on VDDL.** Comparing a PMOS from VDDL against the NMOS stage would trip
+  near 1.5 |Vtp| - 0.5 Vtn for a 3:1 strength ratio. From the thresholds at 10 nA (W 1 um,
+  L 10 um) over the pairs, that is 0.84 to 1.34 V before hysteresis, a hand estimate that was not
+  simulated.
+
+What worked for the trip:
+
+- **A load whose gate sits two diode drops under VDDH.** Two diode-connected PMOS (W 0.42 um, L 8
+  um) from VDDH set the gate of a six-device load stack (W 0.42 um, L 20 um each), and 20 NMOS in
+  series with their gates on VDDL (W 0.42 um, L 20 um) sink the diodes' current. The load pulls D
+  up against the threshold stack, now four NMOS of W 2 um, L 20 um and MN5 at W 0.5 um, L 8 um,
+  with MN6 shorting MN5 while VALID is high. The rising trip is 1.012 to 1.276 V and the falling
+  trip at least 0.955 V over the nine pairs, and VDDH moves either by at most 30 mV between 2.6 and
+  5.5 V. The hysteresis is 57 to 75 mV at the five locked corners (79 mV at ss -40 C), and the VDDH
+  current at VDDL 1.98 V is at most 0.26 uA at the locked corners and 0.36 uA at ff -40 C. Diodes
+  in strong inversion matter: in an earlier trial with wide diodes (W 4 um, L 1 um) and other sizes
+  the rising trip spread over 0.47 V (0.94 to 1.41 V), most of it between -40 and 85 C.
+- **Where that stage fails.** With VDDL held at 0.9 V and the hysteresis on, the stage reads valid
+  below a VDDH of 1.10 to 1.96 V (sf 85 C the highest), which sets the floor for a lock-out's
+  falling threshold. At VDDL 0.8 V its DC state is invalid at every pair, but at ss and fs -40 C it
+  takes seconds to get there. Below the NMOS threshold the diodes carry picoamps, so a VG that
+  starts near VDDH (a VDDH ramp with VDDL already at 0.8 V) comes down far more slowly than the
+  threshold stack empties D. On such a ramp over 2 ms D sat within 52 mV of 0 V at VDDH 2.75 and
+  5.5 V, so VALID would be asserted for milliseconds. A native NMOS with its gate on VSSH (W 0.42
+  um, L 4 um) beside the diode sink carries only picoamps at -40 C. A native sink gated by VDDL
+  stays in strong inversion down to VDDL 0.3 V, which should close the hole (not run as a
+  transient), but it needs 40 to 50 devices
+  of L 20 um for the bias. The rising trip then spread over 0.32 to 0.34 V in the sizes tried (1.00
+  to 1.40 V in all), and with 20 devices it moved by 0.10 V between VDDH 2.6 and 5.5 V at ss -40 C.
+  The stage needs a diode current, or a start-up, that does not vanish with VDDL, and we have not
+  found one that fits the bias and the area.
+
+What worked for the lock-out:
+
+- **One diode and a source-tied PMOS.** A diode-connected PMOS from VDDH to U and a PMOS with its
+  source and well on U and its gate on VSSH pull W up against 20 VDDL-gated NMOS in series
+  (W 0.42 um, L 20 um each), and 10 more behind a switch that PGB turns on while VDDH is low.
+  With both PMOS at W 1 um, L 4 um and VDDL at 1.8 V, PG rises at 1.81 to 2.60 V over the nine
+  pairs, with 0.16 to 0.20 V of hysteresis, for at most 0.084 uA. With both at W 0.42 um, L 8 um
+  and 30 and 40 sink devices it rises at 1.96 to 2.69 V and falls at 1.81 to 2.54 V, above the
+  threshold stage's floor at every pair by at least 0.15 V. The PMOS must sit in a well of its
+  own on U, because with its body on VDDH it rose at 2.65 to 3.51 V. Switching a second
+  comparator PMOS instead of part of the sink gave only 43 to 63 mV of hysteresis, because the
+  PMOS run in weak inversion.
+- **Start-up.** A ramp of VDDL from 0 V with VDDH up is safe, because the chain's DC state at
+  VDDL 0 V already holds VG about 1.7 V under VDDH (3.66 to 3.88 V at VDDH 5.5 V), and D first
+  falls at the proper trip (1.27 V at ss and fs -40 C, 1.12 V at tt, 20 ms ramp). A VDDH ramp is
+  not, since VG rises with VDDH and only picoamps bring it down at -40 C. Pulling VG to VSSH
+  while PGB is high starts the chain on every VDDH ramp and dip, and a PMOS gate capacitor from
+  VG to VDDH (W 5 um, L 10 um) keeps the load's VSG through later VDDH moves. On 2 ms VDDH ramps
+  up and down with VDDL at 0, 0.8 and 0.85 V, D then stayed above VDDH/2 at every pair tried
+  (six with VDDL at 0.8 V, three each with VDDL at 0 and at 0.85 V).
+
+A whole detector with this stage, the lock-out and the landed output chain (110 devices) was run
+on the det and powerup benches, schematic, nominal, at the five corners
+(`signoff sim CONFIG det` and `powerup` on a scratch configuration that pointed at the trial
+netlist). On the det bench, with MN5 at W 0.63 um, the rising trip is 1.013 to 1.264 V, the
+falling trip at least 0.957 V, the hysteresis 55.4 to 65.8 mV, the bias at most 0.29 uA and the
+peak current at most 3.4 uA. The powerup bench failed, and so did two repairs of it:
+
+- With VDDL absent, VALID reached 1.4 to 1.7 V on the 100 us and 1 ms VDDH ramps and 2.6 V after
+  the dips (tt). A lock-out whose sink is gated by VDDL reads "good" with VDDL absent and holds
+  nothing. A latch on VDDH (NL, set by a PMOS gate capacitor on a VDDH ramp and reset by an NMOS on
+  VDDL, with no static current once reset) brought every VDDL-absent case under 0.7 V, but its
+  crowbar raised the det bench's peak current to 16 to 43 uA.
+- With VDDL at 0.8 V, VALID reached 2.5 to 5.5 V after the dips (tt, ff_hot, fnsp_hot) and 3.0 V on
+  the 1 ms ramp at tt, and the highest VALID was 2.3 V at ss_hot and snfp_cold. At VDDL 0.8 V,
+  close to the NMOS threshold, the sink carries well under a nanoamp at tt (an estimate from its
+  size), so VG takes milliseconds to settle under VDDH while the threshold stack, 24 times wider
+  than the sink, empties D in microseconds. A switch that held the threshold stack off until a copy
+  of the load conducted (LA) did not help, because the copy conducts as soon as the load does, long
+  before the load is strong.
+
+The stage's load is a superlinear function of the sink's current at low VDDL, so any sink gated
+by VDDL leaves a window near the NMOS threshold where the DC state is right but the settling is
+too slow. A sink that keeps its current there (a native NMOS, 40 to 50 devices of L 20 um) or a
+VDDH-referenced floor (about 10 um of L 20 um channel for each nanoamp at 5.5 V) costs more area
+than the landed bias stack. We stopped there.
+
+Three study benches run the landed detector through these cases, outside CI (`make lockout`,
+`bench/lockout.toml`, extracted). On a VDDH ramp of 10 ms each way with VDDL up, VALID rises at
+3.30 V (ff_hot) to 4.20 V (snfp_cold), and at 4.46 V at ss -40 C, 36 mV under that corner's
+lowest VDDH. It falls only at 0.75 to 1.08 V and never chatters. With VDDL held at 0.85 V, VALID
+stays low while VDDH rises but follows it to 0.8 to 2.8 V on the way down. When both supplies sag
+together over 10 us to VDDL 0.8 V and VDDH 2.0 V, VALID reaches 2.6 to 2.7 V and the outputs 2.2
+to 2.4 V while VDDL is under 0.9 V, at every corner. VALID then lets go after about 10 us at tt
+and at once at snfp_cold, but not at all at ss_hot, ff_hot and fnsp_hot, where the outputs stay at
+VDDH until the supplies return. On the specification's 10 us VDDL ramp, VALID crosses VDDH/2 at
+VDDL 1.47 V (fnsp_hot) to 1.62 V (snfp_cold), which is over the 1.5 V bound at tt, ff_hot and
+snfp_cold. A 10 us sag of the whole bank takes 11 to 15 minutes to simulate, because the
+sequencer's count needs a 0.1 ns step. The sag deck holds that step only while the sequencer
+counts, with a 2.3 GHz sine on a capacitor of its own, and outside the count the 1 ns step can
+still drop REL9 (the deck says how to read that). The 1.2 V, 3.0 V and 1 ms sags ran at tt only,
+and the 1 ms sag also at fnsp_hot.
+
+The read mode needs the same lock-out, since VALID must rise at a VDDH of 3.0 V. Until the
+detector changes, the findings stay open as listed in the review table, and `signoff/pending`
+says so.
+
 ## Layout
 
 Both drawn cells are short Magic Tcl scripts that place the kit's own devices
@@ -455,13 +595,31 @@ threads.
   well as through the ring. The isolation check can't show the ring's own contact; Magic DRC
   covers its geometry.
 
-- **The count runs one edge short at snfp_cold.** On the ramp bench with the redrawn channel,
-  REL9 rose 15 edges after EN at snfp_cold instead of 16, so the outputs followed PD's release
-  after 0.828 us there and after 0.877 to 0.879 us at the other corners (extracted channel and
-  detector, the sequencer from the kit's cell netlists). The count's first stage takes EN at the
-  same edge that EN rises, a hold race between the clock tree and EN's clock-to-output that the
-  flow's timing at ss and ff does not cover at the kit's fs models. The wake and brownout_wake
-  rows still hold, and the race is open.
+- **The count ran one edge short at snfp_cold, from the time step.** On the ramp bench at
+  snfp_cold REL9 rose 15 CLK edges after EN instead of 16, and the outputs followed PD's release
+  after 0.828 us against 0.877 to 0.879 us at the other corners. We first read it as a hold race
+  of the count's first stage, but it came from the deck. `tran 1n 13u` limits the step to 1 ns,
+  and the hd flops then ring across their sampling window. The ramp and brownout benches, the two
+  that time the wake, now limit the step to 0.1 ns (`tran 1n 13u 0 0.1n`, and the same for each
+  brown-out). ngspice keeps one step limit a run, so the limit holds for the whole run. An
+  unloaded triangle source with breakpoints every 0.1 ns over the count alone did not help: with
+  a zero pulse width ngspice set no breakpoints, and with real corners it took about 45 time
+  points a nanosecond on a small RC deck, more than the limit costs over the whole run. The figures below come from copies
+  of the decks that signoff writes, with CLK, EN, REL9 and VDDL saved, at the default seed and
+  without samples. With the old step these copies reproduce `signoff sim` exactly at snfp_cold.
+
+  | Corner | Edges, 1 ns | Edges, 0.1 ns | wake, us, 1 ns | wake, us, 0.1 ns | ramp run, s, 1 ns | ramp run, s, 0.1 ns |
+  |---|---|---|---|---|---|---|
+  | tt | 16 | 16 | 0.8777 | 0.8776 | 143 | 937 |
+  | ss_hot | 16 | 16 | 0.8787 | 0.8786 | 137 | 933 |
+  | ff_hot | 16 | 16 | 0.8775 | 0.8774 | 127 | 1100 |
+  | snfp_cold | 15 | 16 | 0.8276 | 0.8776 | 112 | 899 |
+  | fnsp_hot | 16 | not run | 0.8780 | not run | 130 | not run |
+
+  At snfp_cold both brown-outs count 16 edges with either step, and brownout_wake is 881.36 ns
+  (VDDL) and 912.20 ns (VDDH) with 1 ns and 881.36 and 912.18 ns with 0.1 ns. The brownout bench
+  took 300 s for both cases and now takes about 930 and 1110 s for its two cases. The sign-off
+  run of this change gives the figures at every corner (CI time below).
 
 ## Logic bench
 
