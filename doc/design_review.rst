@@ -1,15 +1,15 @@
 Design review
 =============
 
-The plan was reviewed by hand calculation from the kit's model files before any circuit was
-drawn, and a second reading of the plan and the specification added two cases (S1 and S2). A
-review of the first cut, measured with ``signoff sim`` on the landed netlists, added C1 to C3. A
-review of the signed-off bank drove the extracted cells through power sequences and stresses that
-no bench applied and added D1 to D7, and the power-up benches written for D1 and D3 found P1 and
-P2. A review of the power-up repairs drove the extracted detector through VDDH levels, sags and
-ramps that no bench applied and added E1 to E6. Each finding below is closed by a change to the plan or the circuit, or says plainly that it
-is open, and each names the bench and figure, or the CI row, that covers it. Rows are those of
-``signoff/levelshift.toml`` and the locked limits it includes.
+The plan was reviewed by hand calculation from the kit's model files before any circuit was drawn,
+and a second reading of the plan and the specification added two cases (S1 and S2). A review of the
+first cut, measured with ``signoff sim`` on the landed netlists, added C1 to C3. A review of the
+signed-off bank drove the extracted cells through power sequences and stresses that no bench
+applied and added D1 to D7, and the power-up benches written for D1 and D3 found P1 and P2. A
+review of the power-up repairs drove the extracted detector through VDDH levels, sags and ramps
+that no bench applied and added E1 to E6. Each finding below is closed by a change to the plan or
+the circuit, or says plainly that it is open, and each names the bench and figure, or the CI row,
+that covers it. Rows are those of ``signoff/levelshift.toml`` and the locked limits it includes.
 
 .. list-table::
    :header-rows: 1
@@ -212,41 +212,41 @@ is open, and each names the bench and figure, or the CI row, that covers it. Row
        powerup_outputs). The partial dips were run outside CI and are recorded in
        ``doc/design_notes.md``.
    * - P3
-     - On the ramp bench at snfp_cold the release count ran one edge short (REL9 15 CLK edges
-       after EN, wake 0.828 us against 0.878 us elsewhere). It was first read as a hold race of
-       the count's first stage. The cause was the bench's time step (E3).
+     - On the ramp bench at snfp_cold the release count ran one edge short (REL9 15 CLK edges after
+       EN, wake 0.828 us against 0.878 us elsewhere). It was first read as a hold race of the
+       count's first stage. The cause was the bench's time step (E3).
      - minor
      - See E3.
      - See E3.
    * - E1
      - The power-good latch sets at 4.465 V at ss -40 C (20 samples 4.442 to 4.485 V, mean + 3
-       sigma 4.497 V), so with VDDH held at 4.45 V after a 10 us ramp VALID stays at 0 V for
-       400 us and the bank never wakes. 4.5 V at -40 C is inside the range. The study bench
-       bench/vddh_sweep.sp (10 ms ramps, extracted) gives 3.296 V at ff_hot to 4.196 V at
-       snfp_cold, and 4.464 V at ss -40 C.
+       sigma 4.497 V), so with VDDH held at 4.45 V after a 10 us ramp VALID stays at 0 V for 400 us
+       and the bank never wakes (the review's figures). 4.5 V at -40 C is inside the range. The
+       study bench bench/vddh_sweep.sp (10 ms ramps, extracted) gives 3.296 V at ff_hot to 4.196 V
+       at snfp_cold, and 4.464 V at ss -40 C.
      - serious
      - Open. The latch is to be replaced by a VDDH under-voltage lock-out with hysteresis whose
        rising threshold is at most 2.8 V at every corner, cold and hot, with mismatch. A first
        lock-out studied on the schematic rises at 1.96 to 2.69 V and falls at 1.81 to 2.54 V over
-       nine process and temperature pairs (design notes, VDDH lock-out). It is not in the detector yet.
+       nine process and temperature pairs (design notes, VDDH lock-out). It is not in the detector
+       yet.
      - bench/vddh_sweep.sp in the study configuration ``bench/lockout.toml`` (``make lockout``,
        outside CI) reproduces it. No row yet, because the repair is not in the detector.
    * - E2
      - After a normal power-up, VDDL sagging to 0.8 V while VDDH sags to 2.0 V leaves VALID at
-       VDDH, OUT following its input to 2.0 to 2.3 V (tt, ss_hot, fnsp_hot) and VALIDL high, so
-       the sequencer is never cleared. The latch only ever sets, and the threshold stage reads
-       VDDL at 0.8 V as valid for VDDH between 0.9 and 2.7 V, because the bias stack's current
-       falls with VDDH. The study bench bench/sag.sp (extracted) gives VALID 2.56 to 2.72 V and
-       the outputs 2.21 to 2.43 V while VDDL is under 0.9 V in the 2.0 V sag at every corner, and
-       VALID never lets go at ss_hot, ff_hot and fnsp_hot.
+       VDDH, OUT following its input to 2.0 to 2.3 V (tt, ss_hot, fnsp_hot) and VALIDL high, so the
+       sequencer is never cleared (the review's figures). The latch only ever sets, and the
+       threshold stage reads VDDL at 0.8 V as valid for VDDH between 0.9 and 2.7 V, because the
+       bias stack's current falls with VDDH. The study bench bench/sag.sp (extracted) gives VALID
+       2.56 to 2.72 V and the outputs 2.21 to 2.43 V while VDDL is under 0.9 V in the 2.0 V sag at
+       every corner, and VALID never lets go at ss_hot, ff_hot and fnsp_hot.
      - serious
      - Open. The lock-out of E1 must drop VALID below its falling threshold, and the threshold
-       stage must read VDDL under 0.9 V as invalid at every VDDH above that. A load whose gate
-       is held two PMOS diode drops under VDDH makes the trip independent of VDDH within 30 mV
-       from 2.6 to 5.5 V on the schematic, but its diode current comes from VDDL, so near the NMOS
-       threshold (VDDL 0.8 V) it settles over milliseconds, and a whole trial detector built on
-       it failed the powerup bench there (design notes, VDDH lock-out). It is not in the
-       detector yet.
+       stage must read VDDL under 0.9 V as invalid at every VDDH above that. A load whose gate is
+       held two PMOS diode drops under VDDH makes the trip independent of VDDH within 30 mV from
+       2.6 to 5.5 V on the schematic, but its diode current comes from VDDL, so near the NMOS
+       threshold (VDDL 0.8 V) it settles over milliseconds, and a whole trial detector built on it
+       failed the powerup bench there (design notes, VDDH lock-out). It is not in the detector yet.
      - bench/sag.sp in ``bench/lockout.toml`` (outside CI) reproduces it. It was run at every
        corner for the 2.0 V sag and at tt only for the 1.2 V, 3.0 V and 1 ms sags. No row yet.
    * - E3
@@ -254,43 +254,44 @@ is open, and each names the bench and figure, or the CI row, that covers it. Row
        With ``tran 1n`` the hd flops' nodes ring by about 0.2 V a step across their sampling
        window.
      - minor
-     - The ramp and brownout benches, the two that time the wake, limit the step to 0.1 ns for
-       the whole run, because ngspice keeps one step limit a run. REL9 then rises 16 edges after
-       EN at snfp_cold (wake 0.878 us), and each bench takes six to nine times as long.
-     - ramp.t_follow_us (wake) and brownout.t_release_ns (brownout_wake, VDDL and VDDH cases)
-       at every corner.
+     - The ramp and brownout benches, the two that time the wake, limit the step to 0.1 ns for the
+       whole run, because ngspice keeps one step limit a run. REL9 then rises 16 edges after EN at
+       snfp_cold (wake 0.878 us), and each bench takes six to nine times as long.
+     - ramp.t_follow_us (wake) and brownout.t_release_ns (brownout_wake, VDDL and VDDH cases) at
+       every corner.
    * - E4
      - With VDDL at 0 V and VDDH at 5.5 V, MP10 (ls_core), MP23, MN12 and MP43 (ls_det) carry
-       exactly VDDH across their oxide, and no oxide bench applied that state. Applied (VDDL and
-       EN falling over 3 us, then held at 0 V), it also leaves MN7 of the release channel at
-       5.787 V at snfp_cold, with AB coupled to -0.28 V, and MN1 of the address channel at
-       5.893 V at ff_hot, with QA kicked above VDDH when the core flips.
+       exactly VDDH across their oxide, and no oxide bench applied that state. Applied (VDDL and EN
+       falling over 3 us, then held at 0 V), it also leaves MN7 of the release channel at 5.787 V
+       at snfp_cold, with AB coupled to -0.28 V, and MN1 of the address channel at 5.893 V at
+       ff_hot, with QA kicked above VDDH when the core flips.
      - serious
-     - Open. The bench and its measure now judge the state, and oxide_static stays missed at
-       ff_hot and snfp_cold until AB and QA are held while VDDL is absent. A thick NMOS to VSSL
-       gated by VALIDB could hold AB, as MN12 holds VALIDL. It was not tried, and it would not
-       stop the kick on QA.
-     - oxide.static_v (project row oxide_static, pending, with VDDL at 0 V as a third static
-       state from 200 ns after VDDL reaches 0 V, five corners), oxide.edge_v printed.
+     - Open. The bench and its measure now judge the state, and oxide_static stays missed at ff_hot
+       and snfp_cold until AB and QA are held while VDDL is absent. A thick NMOS to VSSL gated by
+       VALIDB could hold AB, as MN12 holds VALIDL. It was not tried, and it would not stop the kick
+       on QA.
+     - oxide.static_v (project row oxide_static, pending, with VDDL at 0 V as a third static state
+       from 200 ns after VDDL reaches 0 V, five corners), oxide.edge_v printed.
    * - E5
-     - Of 1025 fC a cycle at ff_hot the core draws about 366 fC, against about 80 fC of node
-       charge on Y, QD and QC. Most of it is overlap current: the mirror conducts until QD cuts
-       MN4, the lift until Y cuts MN6, and MN8 holds QC at VDDL against MN5 at each rise.
+     - Of 1025 fC a cycle at ff_hot the core draws about 366 fC, against about 80 fC of node charge
+       on Y, QD and QC. Most of it is overlap current: the mirror conducts until QD cuts MN4, the
+       lift until Y cuts MN6, and MN8 holds QC at VDDL against MN5 at each rise.
      - minor
      - Not repaired. Ending these branches earlier (MN8 off before A rises, for one) is a lever
        that the three energy attempts did not try, and belongs with energy_margin.
      - None. Not simulated.
    * - E6
-     - With VDDH up first and VDDL ramped from 0 V over 10 us, VALID crosses VDDH/2 at VDDL
-       1.615 V at snfp_cold and 1.45 to 1.49 V at ss_hot and fnsp_hot, 1.7 to 2.7 us behind the
-       static trip, on the bank of extracted cells. The specification asks VALID before VDDL
-       reaches 1.5 V. The study bench bench/valid_ramp.sp (the detector with its loads,
-       extracted) gives 1.466 V at fnsp_hot to 1.615 V at snfp_cold, over 1.5 V at tt, ff_hot
-       and snfp_cold.
+     - With VDDH up first and VDDL ramped from 0 V over 10 us, VALID crosses VDDH/2 at VDDL 1.615 V
+       at snfp_cold and 1.45 to 1.49 V at ss_hot and fnsp_hot, 1.7 to 2.7 us behind the static
+       trip, on the bank of extracted cells (the review's figures). The specification asks VALID
+       before VDDL reaches 1.5 V. The study bench bench/valid_ramp.sp (the detector with its loads,
+       extracted) gives 1.466 V at fnsp_hot to 1.615 V at snfp_cold, over 1.5 V at tt, ff_hot and
+       snfp_cold.
      - serious
      - Open. It belongs with the new detector of E1 and E2. The falling side shows on the oxide
-       bench of E4: with VDDL and EN falling over 3 us, VALID falls only after VDDL has reached
-       0 V at tt, ss_hot, ff_hot and fnsp_hot, and the address channel, whose input is low and
-       whose core flips once A and AB are both at 0 V, drives OUT to VDDH for 390 ns at ff_hot
-       (5.57 V) and 720 ns at fnsp_hot (4.56 V). A 10 us fall at ff_hot shows no pulse.
+       bench of E4: with VDDL and EN falling over 3 us, VALID falls only after VDDL has reached 0 V
+       at tt, ss_hot, ff_hot and fnsp_hot, and the address channel, whose input is low and whose
+       core flips once A and AB are both at 0 V, drives OUT to VDDH for 390 ns at ff_hot (5.57 V)
+       and 720 ns at fnsp_hot (4.56 V). A 10 us fall at ff_hot shows no pulse.
      - bench/valid_ramp.sp in ``bench/lockout.toml`` (outside CI) measures it. No row yet.
+

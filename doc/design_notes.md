@@ -436,6 +436,16 @@ counts, with a 2.3 GHz sine on a capacitor of its own, and outside the count the
 still drop REL9 (the deck says how to read that). The 1.2 V, 3.0 V and 1 ms sags ran at tt only,
 and the 1 ms sag also at fnsp_hot.
 
+The next attempt should not take its reference from VDDL at all. The gate-source difference of a
+thick NMOS and a native NMOS of the same size at the same current (10 nA at W 1 um, L 10 um) is
+0.620 to 0.693 V over the nine pairs, against 0.634 to 0.929 V for the thick NMOS threshold alone,
+and in square law it does not depend on the current when the two devices are matched. Two such
+cells in series give a reference near 1.3 V that moves by about 0.15 V over process and temperature
+and not with VDDH. A comparator of VDDL against that reference, biased from VDDH by a stack like
+the landed one, reads VDDL absent as invalid by construction, its bias current sets only its speed,
+and its headroom would give a lock-out near 2.3 V (an estimate). The figures come from DC sweeps of
+single devices (trial decks outside the repository), and the comparator was not simulated.
+
 The read mode needs the same lock-out, since VALID must rise at a VDDH of 3.0 V. Until the
 detector changes, the findings stay open as listed in the review table, and `signoff/pending`
 says so.
@@ -595,16 +605,16 @@ threads.
   well as through the ring. The isolation check can't show the ring's own contact; Magic DRC
   covers its geometry.
 
-- **The count ran one edge short at snfp_cold, from the time step.** On the ramp bench at
-  snfp_cold REL9 rose 15 CLK edges after EN instead of 16, and the outputs followed PD's release
-  after 0.828 us against 0.877 to 0.879 us at the other corners. We first read it as a hold race
-  of the count's first stage, but it came from the deck. `tran 1n 13u` limits the step to 1 ns,
-  and the hd flops then ring across their sampling window. The ramp and brownout benches, the two
-  that time the wake, now limit the step to 0.1 ns (`tran 1n 13u 0 0.1n`, and the same for each
-  brown-out). ngspice keeps one step limit a run, so the limit holds for the whole run. An
-  unloaded triangle source with breakpoints every 0.1 ns over the count alone did not help: with
-  a zero pulse width ngspice set no breakpoints, and with real corners it took about 45 time
-  points a nanosecond on a small RC deck, more than the limit costs over the whole run. The figures below come from copies
+- **The count ran one edge short at snfp_cold, from the time step.** On the ramp bench at snfp_cold
+  REL9 rose 15 CLK edges after EN instead of 16, and the outputs followed PD's release after 0.828
+  us against 0.877 to 0.879 us at the other corners. We first read it as a hold race of the count's
+  first stage, but it came from the deck. `tran 1n 13u` limits the step to 1 ns, and the hd flops
+  then ring across their sampling window. The ramp and brownout benches, the two that time the
+  wake, now limit the step to 0.1 ns (`tran 1n 13u 0 0.1n`, and the same for each brown-out).
+  ngspice keeps one step limit a run, so the limit holds for the whole run. An unloaded triangle
+  source with breakpoints every 0.1 ns over the count alone did not help: with a zero pulse width
+  ngspice set no breakpoints, and with real corners it took about 45 time points a nanosecond on a
+  small RC deck, more than the limit costs over the whole run. The figures below come from copies
   of the decks that signoff writes, with CLK, EN, REL9 and VDDL saved, at the default seed and
   without samples. With the old step these copies reproduce `signoff sim` exactly at snfp_cold.
 
