@@ -36,7 +36,12 @@ which `make datasheet` writes from the last sign-off run. The figures below come
 `signoff/ls_chan.toml` and `signoff/ls_det.toml` and SIGNOFF OPEN for `signoff/levelshift.toml`,
 open only on the rows listed in `signoff/pending`: the project row energy_margin, which three
 recorded attempts show out of reach, and the listed miss of the MP8 fault. Every row of the
-specification and every other project row is met.
+specification and every other project row is met. Since then the ramp, brownout and oxide
+benches changed (0.1 ns step, VDDL removed in the oxide bench). Their rows ramp_hold, wake and
+oxide_static in the table come from the ramp and oxide benches of a later `.ci/run` on a clean
+clone of commit fdd926c, and oxide_static is now pending (below). That run had not finished its
+brownout bench when these notes were written, so brownout_wake still shows the figures of
+ab8c8ff.
 
 The channel and the detector are simulated from their extracted layouts (capacitance only) in
 every bench. The benches of the whole bank (idle, bounce, ramp, bank, brownout, pdentry and
@@ -53,8 +58,8 @@ mean + 3 sigma over 30 mismatch samples. Project rows are our own, in `signoff/l
 | quiescent, uA, worst of inputs high and low | at most 2 | bank | 0.345 | | | | |
 | bounce_excursion, V | at most 0.25 | bank | 11e-6 | 14e-6 | 13e-6 | 9.7e-6 | 16e-6 |
 | bounce_false | 0 | bank | 0 | 0 | 0 | 0 | 0 |
-| ramp_hold, V | at most 0.5 | bank | 36e-6 | 38e-6 | 31e-6 | 84e-6 | 30e-6 |
-| wake, us | at most 2 | bank | 0.878 | 0.879 | 0.878 | 0.828 | 0.878 |
+| ramp_hold, V | at most 0.5 | bank | 63e-6 | 40e-6 | 70e-6 | 81e-6 | 53e-6 |
+| wake, us | at most 2 | bank | 0.878 | 0.879 | 0.877 | 0.878 | 0.878 |
 | model_delay, % | at most 15 | model | 0.46 | 0.84 | 0.20 | 1.80 | 0.23 |
 | function_tt, wrong bits | 0 | bank | 0 | | | | |
 | function, wrong bits | 0 | bank | 0 | 0 | 0 | 0 | 0 |
@@ -78,7 +83,7 @@ mean + 3 sigma over 30 mismatch samples. Project rows are our own, in `signoff/l
 | vddh_absent_current (project), uA | at most 1 | extracted | 0.0018 | 0.0037 | 0.297 | 0.00007 | 0.012 |
 | together_valid (project), V | at most 0.5 | bank | 0.184 | 0.162 | 0.123 | 0.199 | 0.119 |
 | together_outputs (project), V | at most 0.5 | bank | 0.296 | 0.264 | 0.198 | 0.322 | 0.211 |
-| oxide_static (project), V | at most 5.5 | extracted | 5.0 | 4.5 | 5.5 | 5.5 | 4.5 |
+| oxide_static (project), V, with VDDL removed | at most 5.5 | extracted | 5.22 | 4.74 | **5.89** | **5.79** | 4.65 |
 | energy_margin (project), pJ a cycle | at most 5.0 | extracted | 4.64 | 3.69 | **5.74** | **5.67** | 3.77 |
 | seq_isolation (project), VSSL joins to the substrate | 0 | routed | 0 | | | | |
 | seq_drc (project), Magic DRC errors with the deep n-well | 0 | routed | 0 | | | | |
@@ -152,7 +157,9 @@ tests of the project's own measurements and scripts, and then runs `signoff run`
 `signoff/ls_chan.toml`, `signoff/ls_det.toml` and `signoff/levelshift.toml`. All take the kit
 from `$PDK_ROOT` (default `/opt/pdk`) and the flow from `$FLOW_HOME`. `.ci/run` runs `make test`
 on a clean clone, writes the datasheet from that run with `make datasheet`, and prints
-`signoff/pending`. It took 979 s on eight cores for commit ab8c8ff.
+`signoff/pending`. It took 979 s on eight cores for commit ab8c8ff. The 0.1 ns step of the ramp
+and brownout benches makes it far longer now: the brownout bench alone ran over 45 minutes a
+corner in the run of fdd926c (see the design notes, CI time).
 
 ## Make targets
 

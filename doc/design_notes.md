@@ -712,13 +712,19 @@ the benches' source resistors.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit ab8c8ff took 979 s of wall time on eight cores, with
-an empty HOME and no other work on the machine, and exited 0. `signoff run
+The 0.1 ns step of the ramp and brownout benches changed the CI time by far the most. The first
+clean-clone `.ci/run` with it (commit d3cf2b3, empty HOME, eight cores) failed. Every brownout
+corner passed signoff's 30-minute limit for one run, because the bench's two cases run one after
+the other in one deck, and the row gave no value. The bench now has a longer limit and is listed
+first. A second run (fdd926c) built, signed off both drawn cells and ran every levelshift bench
+but brownout within about 30 minutes. The ramp bench took about 15 to 18 minutes a corner and
+agreed with the scratch runs (wake 0.8774 to 0.8786 us, which is 16 edges, at every corner), and the
+brownout bench was still running at every corner after 43 minutes when these notes were
+committed, so we have no finished whole run of this change. This CI is well over the 30-minute
+aim, which we do not meet. A split of the brownout bench into one deck a case, with a second
+project row, would let the two cases run side by side. It was not done.
+
+Earlier runs: a whole `.ci/run` on a clean clone of commit ab8c8ff took 979 s of wall time on
+eight cores, with an empty HOME and no other work on the machine, and exited 0. `signoff run
 signoff/levelshift.toml` took 756 s for its rows and 201 s for the four faults, and the drawn
-cells' two configurations about 30 s. The VDDH brown-out doubled the brownout bench to about 4.5
-minutes a corner, the longest bench of the run. The power-up bench takes about 80 s a corner, the
-both-supply ramp about 70 s and the oxide bench about 10 s. Most of the faults' time is the
-power-good fault, which reruns the power-up bench at every corner. The run of be55d35 gave the
-same figures in 1042 s, but its datasheet step failed on a multi-line TOML array, which the
-next commit put on one line. The run of e193761, with four crossing runs beside it, took 1339 s,
-and the run of 008b784, before this work, 525 s.
+cells' two configurations about 30 s.
