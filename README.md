@@ -39,9 +39,9 @@ recorded attempts show out of reach, and the listed miss of the MP8 fault. Every
 specification and every other project row is met. Since then the ramp, brownout and oxide
 benches changed (0.1 ns step, VDDL removed in the oxide bench). Their rows ramp_hold, wake and
 oxide_static in the table come from the ramp and oxide benches of a later `.ci/run` on a clean
-clone of commit fdd926c, and oxide_static is now pending (below). That run had not finished its
-brownout bench when these notes were written, so brownout_wake still shows the figures of
-ab8c8ff.
+clone of commit fdd926c, and oxide_static is now pending (below). Its brownout bench gave the
+same brownout_wake figures as ab8c8ff to within 0.1 ns (881.5 to 919.5 ns), and that run had not
+finished its faults when these notes were written.
 
 The channel and the detector are simulated from their extracted layouts (capacitance only) in
 every bench. The benches of the whole bank (idle, bounce, ramp, bank, brownout, pdentry and
@@ -158,7 +158,7 @@ tests of the project's own measurements and scripts, and then runs `signoff run`
 from `$PDK_ROOT` (default `/opt/pdk`) and the flow from `$FLOW_HOME`. `.ci/run` runs `make test`
 on a clean clone, writes the datasheet from that run with `make datasheet`, and prints
 `signoff/pending`. It took 979 s on eight cores for commit ab8c8ff. The 0.1 ns step of the ramp
-and brownout benches makes it far longer now: the brownout bench alone ran over 45 minutes a
+and brownout benches makes it far longer now: the brownout bench alone ran about 52 minutes a
 corner in the run of fdd926c (see the design notes, CI time).
 
 ## Make targets

@@ -719,7 +719,8 @@ the other in one deck, and the row gave no value. The bench now has a longer lim
 first. A second run (fdd926c) built, signed off both drawn cells and ran every levelshift bench
 but brownout within about 30 minutes. The ramp bench took about 15 to 18 minutes a corner and
 agreed with the scratch runs (wake 0.8774 to 0.8786 us, which is 16 edges, at every corner), and the
-brownout bench was still running at every corner after 43 minutes when these notes were
+brownout bench took about 52 minutes a corner, with brownout_wake 881.4 to 919.5 ns (the lower
+case at each corner), as before. The run had not finished its faults when these notes were
 committed, so we have no finished whole run of this change. This CI is well over the 30-minute
 aim, which we do not meet. A split of the brownout bench into one deck a case, with a second
 project row, would let the two cases run side by side. It was not done.
