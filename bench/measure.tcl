@@ -703,8 +703,9 @@ proc measure::thick_devices {netlist deck} {
 # VDDL both stay at their rails. The input's own next edge couples into the cell as soon as it
 # moves, well before it crosses half of vdd, so that part belongs to the edge, and so does a VDDL
 # ramp. The output must rest both high and low with VDDL up, and the run must also rest with VDDL
-# at 0 V (absent), so that every state is judged. The absent state's own worst is returned as well,
-# and each worst names its device and terminal.
+# at 0 V (absent), so that every state is judged. The absent state's own worst and that of the
+# held states alone (output high and low, VDDL up) are returned as well, and each worst names its
+# device and terminal.
 proc measure::oxide {waves devices vdd vddh settle} {
     set times [column $waves time]
     set input [column $waves in]
@@ -749,7 +750,7 @@ proc measure::oxide {waves devices vdd vddh settle} {
     }
 
     # WORST OF EACH KIND
-    set worst [dict create static {0.0 none} edge {0.0 none} absent {0.0 none}]
+    set worst [dict create static {0.0 none} edge {0.0 none} absent {0.0 none} held {0.0 none}]
     foreach device $devices {
         lassign $device name model nets
         set voltages [lmap net $nets {
@@ -762,7 +763,7 @@ proc measure::oxide {waves devices vdd vddh settle} {
         lassign $voltages drain gate source body
         lassign $nets drain_net gate_net source_net body_net
         foreach state $states vg $gate vd $drain vs $source vb $body {
-            set kinds [expr {$state eq "" ? "edge" : $state eq "absent" ? "static absent" : "static"}]
+            set kinds [expr {$state eq "" ? "edge" : $state eq "absent" ? "static absent" : "static held"}]
             foreach other [list $vs $vd $vb] terminal {source drain body} {
                 set stress [expr {abs($vg - $other)}]
                 foreach kind $kinds {
@@ -773,7 +774,8 @@ proc measure::oxide {waves devices vdd vddh settle} {
             }
         }
     }
-    return [list {*}[dict get $worst static] {*}[dict get $worst edge] {*}[dict get $worst absent]]
+    return [list {*}[dict get $worst static] {*}[dict get $worst edge] {*}[dict get $worst absent] \
+        {*}[dict get $worst held]]
 }
 
 # COMMAND LINE
@@ -905,10 +907,12 @@ proc measure::main {arguments} {
             set netlist [expr {[dict exists $options netlist] ? [dict get $options netlist] : [file join $folder cells.spice]}]
             set deck [expr {[dict exists $options deck] ? [dict get $options deck] : [file join $folder run.sp]}]
             set devices [thick_devices $netlist $deck]
-            lassign [oxide $waves $devices $vdd $vddh [option $options settle]] static static_where edge edge_where absent absent_where
+            lassign [oxide $waves $devices $vdd $vddh [option $options settle]] static static_where edge edge_where \
+                absent absent_where held held_where
             puts "static_v = [format %.6g $static]"
             puts "edge_v = [format %.6g $edge]"
             puts stderr "[llength $devices] thick devices; static worst $static_where, at edges $edge_where"
+            puts stderr "Held high and low: [format %.6g $held] V, $held_where"
             puts stderr "VDDL absent: [format %.6g $absent] V, $absent_where"
         }
         powerup - together {

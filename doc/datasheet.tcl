@@ -145,6 +145,14 @@ proc number {value} {
     return [format %.4g $value]
 }
 
+# "a", "a and b", "a, b and c"
+proc listing {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
 proc limit_text {spec} {
     set unit [expr {[dict exists $spec unit] ? " [dict get $spec unit]" : ""}]
     if {[dict exists $spec min] && [dict exists $spec max]} {
@@ -184,6 +192,17 @@ proc corner_text {spec samples} {
     return [number [expr {[dict exists $spec max] ? $high : $low}]]
 }
 
+# How a row is read, where its figure alone does not say
+set readings [dict create detector_trip "read on a 20 ms VDDL ramp"]
+
+proc about_text {name spec} {
+    set about [dict get $spec about]
+    if {[dict exists $::readings $name]} {
+        append about ", [dict get $::readings $name]"
+    }
+    return $about
+}
+
 proc status_text {name spec} {
     set stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch]}]
     if {[dict exists $::pending levelshift:spec:$name]} {
@@ -212,7 +231,9 @@ put
 put "The macro shifts eight 1.8 V row-address bits to 5 V for a flash array's pre-decoder. Each"
 put "channel is a contention-reduced Wilson-mirror level shifter with a tapered output driver and a"
 put "keeper. A VDDL-presence detector and a wake-up sequencer hold every output low in power-down,"
-put "while VDDL is absent and until 16 clock cycles after the wake."
+put "on a rising VDDL and until 16 clock cycles after the wake. On a falling VDDL the detector"
+put "releases late. The outputs keep their last level while VDDL falls below 0.9 V, and after a"
+put "fall of 1 us until after VDDL has reached 0 V (failing, E6)."
 
 put
 put "## Pins"
@@ -277,7 +298,7 @@ foreach spec $specs {
         set cells [lrepeat [llength $corners_order] ""]
         set source "not measured"
     }
-    put "| $name | [dict get $spec about] | [limit_text $spec] | $source | [join $cells { | }] | [status_text $name $spec] |"
+    put "| $name | [about_text $name $spec] | [limit_text $spec] | $source | [join $cells { | }] | [status_text $name $spec] |"
 }
 
 put
@@ -306,8 +327,8 @@ put "reach its output as a runt of up to [number [tcl::mathfunc::max {*}$runts]]
 put "[number [tcl::mathfunc::max {*}$widths]] ns, before it is forced low, so the pre-decoder must ignore the outputs"
 put "while PD is high. When PD falls, EN rises after two CLK edges and the keepers release 16 CLK"
 put "cycles later. Every output follows its input [number [tcl::mathfunc::min {*}$wake]] to [number [tcl::mathfunc::max {*}$wake]] us after PD is released"
-put "(row wake). A VDDL or a VDDH brown-out clears the sequencer in the same way through the detector"
-put "(row brownout_wake)."
+put "(row wake). A VDDL or a VDDH brown-out to 0 V and back over 10 us clears the sequencer in the"
+put "same way through the detector (row brownout_wake)."
 
 put
 put "## Power sequences"
@@ -324,26 +345,82 @@ put "2 V with VDDL at 0.8 V and a slow return can still assert VALID (see the de
 put "VDDL is up and VDDH is absent, VALIDL stays below"
 put "[number [tcl::mathfunc::max {*}$validl]] % of VDDL until VALID rises (row powerup_validl), so the sequencer stays cleared, and"
 put "the detector and two channels draw at most [number [tcl::mathfunc::max {*}$absent]] uA from VDDL (row vddh_absent_current)."
+put
+put "Two cases in the range fail, and stay open in the design review (`doc/design_review.rst`):"
+put
+put "- At slow transistors and -40 C the power-good latch sets within mismatch of 4.5 V, so some"
+put "  parts never assert VALID at VDDH 4.5 V and never wake (failing, E1)."
+put "- On the 10 us VDDL ramp of the specification VALID asserts above 1.5 V at tt, ff_hot and"
+put "  snfp_cold (failing, E6)."
 
 put
 put "## Gate-oxide stress"
 put
+# measure.tcl prints the held states' worst and the VDDL-absent worst apart, each with its device.
 set edges {}
-foreach log [glob -nocomplain $run/spec/oxide/*/post.log] {
-    if {![regexp -line {^edge_v = (\S+)$} [slurp $log] -> edge]} {
+set held {}
+set removed {}
+foreach corner $corners_order {
+    set log $run/spec/oxide/$corner/post.log
+    set text [slurp $log]
+    if {![regexp -line {^edge_v = (\S+)$} $text -> edge]} {
         fail "$log has no edge_v"
     }
+    if {![regexp -line {^Held high and low: (\S+) V, } $text -> held_v]} {
+        fail "$log has no held-state figure"
+    }
+    if {![regexp -line {^VDDL absent: (\S+) V, (\S+)} $text -> absent_v device]} {
+        fail "$log has no VDDL-absent figure"
+    }
+    if {![regexp {^(xdet|xrel|xchan)\.} $device -> instance]} {
+        fail "$log names a device outside the bench's three cells: $device"
+    }
     lappend edges $edge
+    lappend held $held_v
+    lappend removed [list $corner $absent_v $instance]
 }
-if {$edges eq {}} {
-    fail "the run holds no oxide logs"
+set oxide_limit ""
+foreach spec $specs {
+    if {[dict get $spec name] eq "oxide_static"} {
+        set oxide_limit [dict get $spec max]
+    }
 }
-set static [row_values oxide_static]
-put "Every thick-oxide device of the channel and the detector is rated 5.5 V across its gate. With"
-put "the output held high and then low for 2 us after 50 MHz edges, the largest gate-to-source,"
-put "gate-to-drain or gate-to-body voltage from 200 ns after the last edge is [number [tcl::mathfunc::max {*}$static]] V (row"
-put "oxide_static, five corners). At the edges it peaks at [number [tcl::mathfunc::min {*}$edges]] to [number [tcl::mathfunc::max {*}$edges]] V over the corners,"
+if {$oxide_limit eq ""} {
+    fail "no oxide_static row"
+}
+
+put "Every thick-oxide device of the channel and the detector is rated $oxide_limit V across its gate."
+put "With VDDL up and the output held high and then low for 2 us after 50 MHz edges, the largest"
+put "gate-to-source, gate-to-drain or gate-to-body voltage from 200 ns after the last edge is"
+put "[number [tcl::mathfunc::max {*}$held]] V (row oxide_static, five corners). At the edges it peaks at [number [tcl::mathfunc::min {*}$edges]] to [number [tcl::mathfunc::max {*}$edges]] V over the corners,"
 put "which the row does not judge."
+put
+
+# VDDL removed, apart from the held states
+set cell_names {xdet detector xrel "release channel" xchan "address channel"}
+set over_corners {}
+set over_text {}
+set over_kinds {}
+set under {}
+foreach reading $removed {
+    lassign $reading corner volts instance
+    if {$volts > $oxide_limit} {
+        lappend over_corners $corner
+        lappend over_text "[number $volts] V at $corner in the [dict get $cell_names $instance]"
+        lappend over_kinds [expr {$instance eq "xdet" ? "the detector" : "the channel"}]
+    } else {
+        lappend under $volts
+    }
+}
+if {$over_corners eq {}} {
+    put "With VDDL removed and VDDH up, the largest is [number [tcl::mathfunc::max {*}$under]] V (five corners)."
+} else {
+    set state [expr {[dict exists $pending levelshift:spec:oxide_static] ? "failing, oxide_static pending" : "failing"}]
+    put "With VDDL removed and VDDH up, a gate voltage of [listing [lsort -unique $over_kinds]] exceeds $oxide_limit V at"
+    set rest [expr {$under eq {} ? "" : ", and at most [number [tcl::mathfunc::max {*}$under]] V at the other corners"}]
+    put "[listing $over_corners] ($state)."
+    put "It reaches [listing $over_text]$rest."
+}
 
 put
 put "## Model"

@@ -219,9 +219,9 @@ that covers it. Rows are those of ``signoff/levelshift.toml`` and the locked lim
      - See E3.
      - See E3.
    * - E1
-     - The power-good latch sets at 4.465 V at ss -40 C (20 samples 4.442 to 4.485 V, mean + 3
-       sigma 4.497 V), so with VDDH held at 4.45 V after a 10 us ramp VALID stays at 0 V for 400 us
-       and the bank never wakes (the review's figures). 4.5 V at -40 C is inside the range. The
+     - The power-good latch sets at 4.465 V at ss -40 C (20 samples 4.442 to 4.485 V, too few for
+       the tail), and the mismatch spread reaches above 4.5 V, so some parts never assert VALID at
+       VDDH 4.5 V and never wake (the review's figures). 4.5 V at -40 C is inside the range. The
        study bench bench/vddh_sweep.sp (10 ms ramps, extracted) gives 3.296 V at ff_hot to 4.196 V
        at snfp_cold, and 4.464 V at ss -40 C.
      - serious

@@ -251,11 +251,11 @@ proc oxide_figures {result} {
 # and the absent hold then peaks at 5.6 V on the PMOS against VDDH.
 test oxide-split {5.8 V at rest, a 6.5 V spike 10 ns after the edge and 5.6 V with VDDL absent} -body {
     oxide_figures [measure::oxide [case oxide] [oxide_devices] 1.8 5.5 200e-9]
-} -result {5.8 {xdut.x0 (gate xdut.g, source 0)} 6.5 {xdut.x0 (gate xdut.g, source 0)} 5.6 {xdut.x1 (gate xdut.g, source vddh)}}
+} -result {5.8 {xdut.x0 (gate xdut.g, source 0)} 6.5 {xdut.x0 (gate xdut.g, source 0)} 5.6 {xdut.x1 (gate xdut.g, source vddh)} 5.8 {xdut.x0 (gate xdut.g, source 0)}}
 
 test oxide-swapped {the devices in the other order give the same worsts} -body {
     oxide_figures [measure::oxide [case oxide] [oxide_devices oxide_cells_swapped] 1.8 5.5 200e-9]
-} -result {5.8 {xdut.x0 (gate xdut.g, source 0)} 6.5 {xdut.x0 (gate xdut.g, source 0)} 5.6 {xdut.x1 (gate xdut.g, source vddh)}}
+} -result {5.8 {xdut.x0 (gate xdut.g, source 0)} 6.5 {xdut.x0 (gate xdut.g, source 0)} 5.6 {xdut.x1 (gate xdut.g, source vddh)} 5.8 {xdut.x0 (gate xdut.g, source 0)}}
 
 test oxide-short-settle {with 5 ns of settling both spikes count as static} -body {
     oxide_figures [lmap index {0 4} {lindex [measure::oxide [case oxide] [oxide_devices] 1.8 5.5 5e-9] $index}]
@@ -264,6 +264,10 @@ test oxide-short-settle {with 5 ns of settling both spikes count as static} -bod
 test oxide-absent-worst {a VDDL-absent peak above the others sets the static figure} -body {
     oxide_figures [lrange [measure::oxide [case oxide_absent] [oxide_devices] 1.8 5.5 200e-9] 0 1]
 } -result {5.9 {xdut.x1 (gate xdut.g, source vddh)}}
+
+test oxide-absent-held {the held states keep their own lower worst when the VDDL-absent peak is higher} -body {
+    oxide_figures [lrange [measure::oxide [case oxide_absent] [oxide_devices] 1.8 5.5 200e-9] 4 7]
+} -result {5.9 {xdut.x1 (gate xdut.g, source vddh)} 5.8 {xdut.x0 (gate xdut.g, source 0)}}
 
 test oxide-one-state {an output that never rests low fails} -body {
     measure::oxide [case oxide_stuck] [oxide_devices] 1.8 5.5 200e-9
@@ -429,10 +433,10 @@ test command-oxide {static and edge stress as signoff reads them} -body {
     exec tclsh [file join $here .. bench measure.tcl] oxide --file [file join $here cases measure_oxide.txt] --netlist [file join $here cases oxide_cells.spice] --deck [file join $here cases oxide_deck.sp] --vdd 1.8 --vddh 5.5 --settle 200e-9 2> /dev/null
 } -result "static_v = 5.8\nedge_v = 6.5"
 
-test command-oxide-absent {the VDDL-absent worst and its device on stderr} -body {
+test command-oxide-absent {the held and the VDDL-absent worsts and their devices on stderr} -body {
     lassign [run_measure oxide --file [file join $here cases measure_oxide.txt] --netlist [file join $here cases oxide_cells.spice] --deck [file join $here cases oxide_deck.sp] --vdd 1.8 --vddh 5.5 --settle 200e-9] status output
-    list $status [lindex [split $output \n] end]
-} -result {0 {VDDL absent: 5.6 V, xdut.x1 (gate xdut.g, source vddh)}}
+    list $status {*}[lrange [split $output \n] end-1 end]
+} -result {0 {Held high and low: 5.8 V, xdut.x0 (gate xdut.g, source 0)} {VDDL absent: 5.6 V, xdut.x1 (gate xdut.g, source vddh)}}
 
 test command-oxide-garbled {a waveform value that is no number is a failure} -body {
     lindex [run_measure oxide --file [file join $here cases measure_garbled.txt] --netlist [file join $here cases oxide_cells.spice] --deck [file join $here cases oxide_deck.sp] --vdd 1.8 --vddh 5.5 --settle 200e-9] 0

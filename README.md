@@ -5,8 +5,10 @@ bit passes an input gate pair on VDDL, a contention-reduced Wilson-mirror shifte
 two-stage driver on VDDH. The core's mirror supplies pull-up current only while the output
 disagrees with the input, and an auxiliary branch lifts the pull-down's gate and cuts that pull-up
 on falling edges. A ninth channel carries the release signal of a small wake-up sequencer, and a
-VDDL-presence detector gates that release, so every output is held low in power-down, during a
-VDDL ramp and until 16 clock cycles after the wake.
+VDDL-presence detector gates that release, so every output is held low in power-down, on a rising
+VDDL and until 16 clock cycles after the wake. On a falling VDDL the detector releases late. The
+outputs keep their last level while VDDL falls below 0.9 V, and after a fall of 1 us until after
+VDDL has reached 0 V (failing, E6).
 
 ```
             VDDL domain                         VDDH domain
@@ -104,11 +106,13 @@ powerup_valid (4.22 V at fnsp_hot). The fifth, MP8's gate on QC in the schematic
 reaches quiescent now that the bank simulates the extracted channel. It stays in as a listed miss,
 and LVS of ls_chan catches the same patch.
 
-Several findings of the design review are open and recorded in `doc/design_review.rst`. The
-detector's power-good latch sets only at 4.465 V at ss -40 C and never clears, so a sag of both
-supplies to VDDL 0.8 V and VDDH 2.0 V leaves VALID asserted (E1, E2), VALID lags the 10 us VDDL
-ramp and fall (E6), the VDDL-absent oxide state above (E4), the bounce bench's weak stress (D5)
-and the model's grid-point reference (D7). A replacement for the latch, a VDDH under-voltage
+Several findings of the design review are open and recorded in `doc/design_review.rst`. At slow
+transistors and -40 C the power-good latch sets within mismatch of 4.5 V, so some parts never
+assert VALID at VDDH 4.5 V and never wake (failing, E1). The latch never clears, so a sag of both
+supplies to VDDL 0.8 V and VDDH 2.0 V leaves VALID asserted (E2). On the specification's 10 us
+VDDL ramp VALID asserts above 1.5 V at tt, ff_hot and snfp_cold, and it falls late on a falling
+VDDL (E6). The VDDL-absent oxide state above (E4), the bounce bench's weak stress (D5) and the
+model's grid-point reference (D7) are open too. A replacement for the latch, a VDDH under-voltage
 lock-out with a threshold stage whose trip does not follow VDDH, was studied on the schematic
 and is not in the detector yet (`doc/design_notes.md`, VDDH lock-out). The release count that
 ran one edge short at snfp_cold was the benches' 1 ns time step, and the two benches that time
