@@ -34,16 +34,14 @@ and every bench simulates their extracted netlists (capacitance only).
 The full table, with the model, the logic and the flow, the power sequences, the gate-oxide
 stress, the planted faults and the curves, is in the datasheet, [doc/datasheet.md](doc/datasheet.md),
 which `make datasheet` writes from the last sign-off run. The figures below come from one
-`.ci/run` on a clean clone of commit ab8c8ff (979 s on eight cores, exit 0). It ended SIGNOFF PASS for
-`signoff/ls_chan.toml` and `signoff/ls_det.toml` and SIGNOFF OPEN for `signoff/levelshift.toml`,
-open only on the rows listed in `signoff/pending`: the project row energy_margin, which three
-recorded attempts show out of reach, and the listed miss of the MP8 fault. Every row of the
-specification and every other project row is met. Since then the ramp, brownout and oxide
-benches changed (0.1 ns step, VDDL removed in the oxide bench). Their rows ramp_hold, wake and
-oxide_static in the table come from the ramp and oxide benches of a later `.ci/run` on a clean
-clone of commit fdd926c, and oxide_static is now pending (below). Its brownout bench gave the
-same brownout_wake figures as ab8c8ff to within 0.1 ns (881.5 to 919.5 ns), and that run had not
-finished its faults when these notes were written.
+`.ci/run` on a clean clone of commit fa12ceb (7861 s on eight cores, empty HOME, exit 0), which also
+wrote the committed datasheet. It ended SIGNOFF PASS for `signoff/ls_chan.toml` and
+`signoff/ls_det.toml` and SIGNOFF OPEN for `signoff/levelshift.toml`, open only on the items
+listed in `signoff/pending`: the project row energy_margin, which three recorded attempts show out
+of reach, the project row oxide_static, missed with VDDL removed (below), and the listed miss of
+the MP8 fault. Every other row that the run judges is met. The failing detector cases E1 and E6
+(below) are judged by no row yet, and the same list holds them as the detector's lock-out, which
+is not built.
 
 The channel and the detector are simulated from their extracted layouts (capacitance only) in
 every bench. The benches of the whole bank (idle, bounce, ramp, bank, brownout, pdentry and
@@ -73,7 +71,7 @@ mean + 3 sigma over 30 mismatch samples. Project rows are our own, in `signoff/l
 | hold_slack, ns, fast corner | at least 0 | routed | 0.121 | | | | |
 | vddl_1v2 (stretch), wrong levels at VDDL 1.2 V | 0 | extracted | 0 | | | | |
 | dcd (stretch), ns | at most 0.5 | extracted | 0.084 | 0.106 | 0.049 | 0.123 | 0.055 |
-| brownout_wake (project), ns, VDDL and VDDH brown-outs | at least 800 | bank | 881.5 | 919.5 | 897.2 | 881.4 | 898.5 |
+| brownout_wake (project), ns, VDDL and VDDH brown-outs | at least 800 | bank | 881.5 | 919.5 | 897.3 | 881.4 | 898.5 |
 | detector_fall (project), V, band | 0.9 to 1.5 | extracted | 1.110 to 1.115 | 1.017 to 1.022 | 1.078 to 1.086 | 1.267 to 1.271 | 0.955 to 0.960 |
 | detector_hysteresis (project), V | 0.05 to 0.07 | extracted | 0.061 | 0.063 | 0.067 | 0.067 | 0.056 |
 | detector_peak_current (project), uA | at most 5 | extracted | 1.73 | 1.19 | 3.02 | 3.52 | 1.58 |
@@ -102,7 +100,7 @@ extraction, beside DRC and LVS: tpd_fall of one channel and the detector's trip.
 756 um2 and the detector 7527 um2. Four of the five planted faults are caught: a substrate tap on
 VSSL by LVS, a four-bit release count by logic_bench, the core's mirror diode drawn 1:1 in both
 views by energy at snfp_cold (6.14 pJ), and the detector's power-good diode gated from VSSH by
-powerup_valid (4.22 V at fnsp_hot). The fifth, MP8's gate on QC in the schematic alone, no longer
+powerup_valid (4.58 V at ff_hot). The fifth, MP8's gate on QC in the schematic alone, no longer
 reaches quiescent now that the bank simulates the extracted channel. It stays in as a listed miss,
 and LVS of ls_chan catches the same patch.
 
@@ -161,9 +159,9 @@ tests of the project's own measurements and scripts, and then runs `signoff run`
 `signoff/ls_chan.toml`, `signoff/ls_det.toml` and `signoff/levelshift.toml`. All take the kit
 from `$PDK_ROOT` (default `/opt/pdk`) and the flow from `$FLOW_HOME`. `.ci/run` runs `make test`
 on a clean clone, writes the datasheet from that run with `make datasheet`, and prints
-`signoff/pending`. It took 979 s on eight cores for commit ab8c8ff. The 0.1 ns step of the ramp
-and brownout benches makes it far longer now: the brownout bench alone ran about 52 minutes a
-corner in the run of fdd926c (see the design notes, CI time).
+`signoff/pending`. It took 7861 s on eight cores for commit fa12ceb, most of it in the ramp and
+brownout benches, whose 0.1 ns step makes a corner run 52 to 54 and 66 to 78 minutes (see the
+design notes, CI time).
 
 ## Make targets
 

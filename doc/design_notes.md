@@ -712,20 +712,16 @@ the benches' source resistors.
 
 ## CI time
 
-The 0.1 ns step of the ramp and brownout benches changed the CI time by far the most. The first
-clean-clone `.ci/run` with it (commit d3cf2b3, empty HOME, eight cores) failed. Every brownout
-corner passed signoff's 30-minute limit for one run, because the bench's two cases run one after
-the other in one deck, and the row gave no value. The bench now has a longer limit and is listed
-first. A second run (fdd926c) built, signed off both drawn cells and ran every levelshift bench
-but brownout within about 30 minutes. The ramp bench took about 15 to 18 minutes a corner and
-agreed with the scratch runs (wake 0.8774 to 0.8786 us, which is 16 edges, at every corner), and the
-brownout bench took about 52 minutes a corner, with brownout_wake 881.4 to 919.5 ns (the lower
-case at each corner), as before. The run had not finished its faults when these notes were
-committed, so we have no finished whole run of this change. This CI is well over the 30-minute
-aim, which we do not meet. A split of the brownout bench into one deck a case, with a second
-project row, would let the two cases run side by side. It was not done.
+The 0.1 ns step of the ramp and brownout benches sets the CI time. A whole `.ci/run` on a clean
+clone of commit fa12ceb (empty HOME, eight cores) took 7861 s and exited 0. `signoff run
+signoff/levelshift.toml` took 7547 s for its rows and 273 s for the four faults. Its ramp bench ran
+52 to 54 minutes a corner and its brownout bench, whose two cases run one after the other in one
+deck, 66 to 78 minutes. On the host of earlier runs the same benches took about 15 to 18 and 52
+minutes, and the whole run of ab8c8ff, before the 0.1 ns step, 979 s. An earlier run of this
+commit's parent on the slower host timed out the ramp bench at every corner at signoff's default
+30 minutes, so the ramp bench now has 90 minutes and the brownout bench 180. Signoff does not start
+the benches in the order they are listed: the brownout bench started 39 minutes into the run.
 
-Earlier runs: a whole `.ci/run` on a clean clone of commit ab8c8ff took 979 s of wall time on
-eight cores, with an empty HOME and no other work on the machine, and exited 0. `signoff run
-signoff/levelshift.toml` took 756 s for its rows and 201 s for the four faults, and the drawn
-cells' two configurations about 30 s.
+This CI is far over the 30-minute aim, which we do not meet. A split of the brownout bench into
+one deck a case, with a second project row, would let the two cases run side by side. It was not
+done.
