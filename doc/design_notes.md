@@ -717,8 +717,8 @@ clone of commit fa12ceb (empty HOME, eight cores) took 7861 s and exited 0. `sig
 signoff/levelshift.toml` took 7547 s for its rows and 273 s for the four faults. Its ramp bench ran
 52 to 54 minutes a corner and its brownout bench, whose two cases run one after the other in one
 deck, 66 to 78 minutes. On the host of earlier runs the same benches took about 15 to 18 and 52
-minutes, and the whole run of ab8c8ff, before the 0.1 ns step, 979 s. An earlier run of this
-commit's parent on the slower host timed out the ramp bench at every corner at signoff's default
+minutes, and the whole run of ab8c8ff, before the 0.1 ns step, 979 s. An earlier run of commit
+50f06d8 on the slower host timed out the ramp bench at every corner at signoff's default
 30 minutes, so the ramp bench now has 90 minutes and the brownout bench 180. Signoff does not start
 the benches in the order they are listed: the brownout bench started 39 minutes into the run.
 
